@@ -1,0 +1,41 @@
+* CHANNEL WITH ITS DETECTOR, SUPPLIES AND QUIET INPUTS
+* Shared by the benches that fire pulses and leave rst low; the deck sets ileak and the pulses.
+.include ../cells/channel.spice
+.include detector.spice
+.param vbl_level=0.25
+.param vth_level={vbl_level + 150*50u}
+.option gmin=1e-15
+
+* OPERATING POINT
+* The gate filters of the CSA and stage-1 sources hang on an off transistor, which Newton
+* cannot find from zero, and the baseline holder and common gate run on nA. These guesses
+* let the operating point converge without the transient fallback.
+.nodeset v(xdut.xcsa.ndf)=0.76 v(xdut.xshaper.ndf)=0.76 v(xdut.xcsa.vbpf)=0.75 v(xdut.xshaper.vbpf)=0.75
+.nodeset v(xdut.xshaper.vref2)=1.03 v(xdut.sh)=0.25 v(xdut.xcsa.g)=1.05 v(xdut.por)=0
+
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vss vss 0 0
+Vbl vbl_src 0 {vbl_level}
+Rbl vbl_src vbl 10k
+Vth vth_src 0 {vth_level}
+Rth vth_src vth 10k
+Vsel sel_src 0 {vddd}
+Rsel sel_src sel 1k
+Vprobe probe_src 0 0
+Rprobe probe_src probe 1k
+Vt3 t3_src 0 {vddd}
+Rt3 t3_src trim3 1k
+Vt2 t2_src 0 0
+Rt2 t2_src trim2 1k
+Vt1 t1_src 0 0
+Rt1 t1_src trim1 1k
+Vt0 t0_src 0 0
+Rt0 t0_src trim0 1k
+
+Vanode anode in 0
+Xdet anode detector ileak={ileak}
+xdut in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss channel
+Cbus bus 0 1p
+Chit hit 0 10f
+Cpeak peak 0 10f

@@ -1,0 +1,17 @@
+late: a 274 e- photon 2 ms after rst, with the hold node left alone between them
+.param ileak=5p
+.include frontend.spice
+Vrst rst_src 0 pwl(0 0 5u 0 5.001u {vddd} 5.5u {vddd} 5.501u 0)
+Rrst rst_src rst 1k
+Xph1 in photon q=274 t0=2.005m
+
+.control
+op
+let anode_pa = -i(vanode)*1e12
+print anode_pa
+tran 50n 2.015m 1.995m 1u
+set wr_singlescale
+set wr_vecnames
+wrdata late.txt v(xdut.sh) v(xdut.hold) v(hit) v(peak) v(vbl)
+.endc
+.end

@@ -1,0 +1,22 @@
+noise: ENC at the shaper output with 40 fF and 5 pA, from .noise over the gain of a 1616 e- transient
+.param ileak=5p
+.include frontend.spice
+Vrst rst_src 0 0
+Rrst rst_src rst 1k
+Inoise in 0 dc 0 ac 1
+Xph1 in photon q=1616 t0=2u
+
+.control
+op
+let anode_pa = -i(vanode)*1e12
+print anode_pa
+* The summary count makes ngspice keep each device's integrated noise.
+noise v(xdut.sh) inoise dec 20 10 100Meg 1000
+setplot noise2
+print all > noise_parts.txt
+tran 10n 8u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata noise_gain.txt v(xdut.sh)
+.endc
+.end

@@ -1,0 +1,260 @@
+.subckt csa in out pz por vdd vss ib
+
+* INPUT AND FOLD
+XM1a fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.44 as=0.87 pd=4.16 ps=8.32 $ 4 x 13 uA, Cgg near Cdet + Cf; each is the stage-1 input device
+XM1b fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.44 as=0.87 pd=4.16 ps=8.32
+XM1c fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.44 as=0.87 pd=4.16 ps=8.32
+XM1d fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.44 as=0.87 pd=4.16 ps=8.32
+XMn1 fold ndf vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=2.9 as=3.48 pd=21.16 ps=27.74 $ 50 uA sink, L 4 keeps its 1/f off the input
+XMc1 out vcn fold vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fold cascode, 10 uA, low VGS
+
+* OUTPUT LOAD
+XMp1 pc vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA load, long for 1/f
+XMp2 out vcp pc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load cascode
+
+* FEEDBACK
+XCf out in sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit cap, 20 fF
+XMf in g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit reset device, weak inversion at pA
+XMs g g vrep out sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=42.32 ps=55.48 $ VSG near 0 at 2 nA, so VSD(Mf) is about 60 mV at 5 pA
+XMis g nw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.5 nA into Ms, so VSD(Mf) is near 100 mV at 5 pA
+XMpor g por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ power-on: common gate low, Mf fully on
+
+* POLE-ZERO REPLICA
+XMz0 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz1 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz2 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz3 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz4 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz5 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz6 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz7 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz8 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz9 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz10 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz11 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz12 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz13 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz14 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz15 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz16 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz17 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz18 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz19 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz20 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz21 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz22 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz23 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz24 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz25 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz26 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz27 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz28 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz29 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz30 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz31 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz32 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz33 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz34 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz35 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz36 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz37 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz38 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz39 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz40 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz41 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz42 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz43 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz44 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz45 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz46 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz47 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz48 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz49 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz50 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz51 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz52 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz53 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz54 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz55 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz56 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz57 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz58 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz59 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz60 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz61 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz62 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz63 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz64 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz65 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz66 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz67 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz68 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz69 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz70 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz71 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz72 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz73 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz74 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz75 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz76 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz77 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz78 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz79 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz80 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz81 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz82 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz83 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz84 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz85 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz86 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz87 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz88 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz89 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz90 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz91 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz92 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz93 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz94 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz95 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz96 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz97 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz98 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz99 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* CPZ ARRAY
+XCpz0 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz1 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz2 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz3 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz4 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz5 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz6 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz7 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz8 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz9 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz10 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz11 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz12 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz13 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz14 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz15 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz16 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz17 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz18 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz19 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz20 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz21 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz22 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz23 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz24 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz25 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz26 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz27 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz28 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz29 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz30 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz31 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz32 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz33 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz34 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz35 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz36 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz37 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz38 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz39 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz40 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz41 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz42 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz43 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz44 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz45 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz46 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz47 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz48 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz49 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz50 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz51 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz52 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz53 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz54 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz55 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz56 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz57 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz58 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz59 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz60 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz61 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz62 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz63 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz64 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz65 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz66 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz67 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz68 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz69 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz70 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz71 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz72 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz73 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz74 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz75 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz76 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz77 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz78 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz79 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz80 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz81 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz82 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz83 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz84 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz85 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz86 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz87 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz88 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz89 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz90 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz91 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz92 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz93 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz94 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz95 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz96 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz97 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz98 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz99 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* REPLICA OF THE INPUT LEVEL
+XMr vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ M1 current density at 2 uA
+XCr vrep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ takes the displacement current of the common gate
+
+* BIAS
+XMpd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA reference from bias
+XMpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMp3 nd ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMp4 vcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMp5 nw ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnr vrep nd vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XMnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 1/50 of Mn1
+XMnb vbp nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XMcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fold cascode gate
+XMnw nw nw vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=6.96 pd=42.32 ps=55.48 $ weak inversion reference, 1/1900 of it in MIs
+XMcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load cascode gate
+XCcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 pF, quiets the cascode gates
+XCcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XMcpn vcp nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+
+* GATE FILTERS OF THE FOLD AND LOAD SOURCES
+* The mirrors multiply the reference's noise by 50 and 10, so their gates sit behind an off
+* transistor (tens of GOhm) and a MOS capacitor. por bypasses the filters while the bias settles.
+XMfn ndf nd nd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VGS = 0, near 1 GOhm, far above the gate leakage
+XMbn ndf por nd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass under por
+XCfn ndf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, MIM because a MOS gate leaks more than the filter passes
+XMfp vbpf vbp vbp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VSG = 0, near 1 GOhm
+XMbp vbpf por vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass under por
+XCfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vdd
+
+* WIRE LOADS
+Cwin in vss 5f $ wire load estimate
+Cwout out vss 10f $ wire load estimate
+Cwg g vss 5f $ wire load estimate
+.ends csa

@@ -1,0 +1,76 @@
+.subckt shaper pz sh vbl por vdd vss ib
+
+* STAGE 1 INPUT BRANCH
+* Same finger, L and current density as the CSA input device, so pz sits at the CSA input level.
+XMi1 fold1 pz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.44 as=0.87 pd=4.16 ps=8.32 $ one of the four CSA input devices
+XMn1 fold1 ndf vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 nf=2 ad=1.39 as=2.78 pd=10.98 ps=21.96 $ 12 uA sink, L 4 for 1/f
+XMc1 out1 vcn fold1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fold cascode
+XMp1 pc1 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 uA load
+XMp2 out1 vcp pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load cascode
+
+* STAGE 1 FEEDBACK
+XR1 out1 pz vss sky130_fd_pr__res_high_po_0p35 l=1618 $ 1.6 Mohm, sets the CR time constant with C1
+XC1 out1 pz sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ 0.62 pF, 0.22 V at full scale
+
+* STAGE 2
+XRin out1 n2 vss sky130_fd_pr__res_high_po_0p35 l=703 $ 700 kohm input resistor
+XR2 n2 sh vss sky130_fd_pr__res_high_po_0p35 l=4018 $ 4 Mohm, gain 5.7
+XC2 n2 sh sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, 1 us pole with R2
+XMa1 d1 n2 tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ NMOS pair, inputs near 1 V, area for 1/f
+XMa2 d2 vref2 tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMt2 tail2 nd vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=4 ad=1.39 as=1.39 pd=10.58 ps=10.58 $ 6 uA tail
+XMl1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo sh d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ output stage, 10 uA
+XMos sh nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 10 uA sink, reaches 0.25 V
+XCc d2 sh sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF Miller, C2 makes feedback near unity at HF
+
+* BASELINE HOLDER
+* The output current is a fortieth of the pair's, so the loop time constant is about 2.5 ms on 10 pF.
+XMb1 na sh tb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion pair
+XMb2 nb vbl tb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbt tb vbw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 nA tail
+XMna na na vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=4.2 nf=4 ad=2.44 as=2.44 pd=18.2 ps=18.2 $ forty output units wide
+XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=4.2 nf=4 ad=2.44 as=2.44 pd=18.2 ps=18.2
+XMnbo vref2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/40 pull-down
+XMnao pu na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/40 pull-up
+XMpu pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so DIBL does not skew the 25 pA mirror
+XMpuo vref2 pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCb vref2 vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF hold of the stage-2 reference
+
+* FAST MODE UNDER POR
+* Only the tail is switched. A switch on vref2 would leak more than the 25 pA output current.
+XMbf tbf vbw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 400 nA more tail, loop 100 times faster
+XMsf tb porb tbf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMip porb por vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMin porb por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* BIAS
+XMpd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA reference from bias
+XMp3 nd ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMp4 vcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XMcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fold cascode gate
+XMpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnb2 vbp nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XMcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load cascode gate
+XMcpn vcp nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XMbw vbw vbw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion reference for the nA tail
+XMbwn vbw nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+
+* GATE FILTERS OF THE STAGE-1 SOURCES
+* As in the CSA: the mirrored reference noise would reach the virtual ground, so the gates
+* sit behind an off transistor and a MOS capacitor, bypassed under por.
+XMfn ndf nd nd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VGS = 0, near 1 GOhm, far above the gate leakage
+XMbn ndf por nd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCfn ndf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, MIM because a MOS gate leaks more than the filter passes
+XMfp vbpf vbp vbp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VSG = 0, near 1 GOhm
+XMbp vbpf por vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vdd
+
+* WIRE LOADS
+Cwpz pz vss 20f $ wire load estimate
+Cwo1 out1 vss 10f $ wire load estimate
+Cwn2 n2 vss 5f $ wire load estimate
+Cwsh sh vss 15f $ wire load estimate
+.ends shaper

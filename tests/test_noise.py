@@ -1,0 +1,78 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+import noise  # noqa: E402
+from chainwaves import crrc, write  # noqa: E402
+from waves import MeasureError  # noqa: E402
+
+LISTING = """inoise_total = 1e-07
+onoise_total = 5.000000e-04
+onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt = 3.000000e-04
+onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf = 2.000000e-04
+onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt.id = 2.236068e-04
+onoise_total_r.xdut.xshaper.xr1.x0.rbody = 3.000000e-04
+onoise_total_r.xdut.xshaper.xr1.x0.rbody_thermal = 3.000000e-04
+onoise_total_r.xdut.xshaper.xr1.x0.rhead = 1.732051e-04
+onoise_total_d.xdet.ddet = 1.414214e-04
+onoise_total_d.xdet.ddet_id = 1.414214e-04
+onoise_total.m.xdut.xbuffer.xm5.msky130_fd_pr__nfet_01v8 = 1.414214e-04
+"""
+
+
+def test_device_noise_adds_a_resistors_parts_and_skips_sub_parts():
+    total, parts = noise.device_noise(LISTING)
+    assert total == pytest.approx(5e-4)
+    assert parts["xdut.xcsa.xm1"] == pytest.approx(3e-4)
+    assert parts["xdut.xshaper.xr1"] == pytest.approx(math.sqrt(9e-8 + 3e-8))
+    assert parts["xdet"] == pytest.approx(1.414214e-4)
+
+
+def test_shares_by_group():
+    total, parts = noise.device_noise(LISTING)
+    shares = noise.shares(total, parts)
+    assert shares["m1"] == pytest.approx(36.0, abs=0.01)
+    assert shares["r1"] == pytest.approx(48.0, abs=0.01)
+    assert shares["detector"] == pytest.approx(8.0, abs=0.01)
+    assert shares["rest"] == pytest.approx(8.0, abs=0.01)
+    assert sum(shares.values()) == pytest.approx(100.0, abs=0.01)
+
+
+def test_parts_that_do_not_add_up_fail():
+    with pytest.raises(MeasureError):
+        noise.device_noise(LISTING.replace("onoise_total = 5.000000e-04", "onoise_total = 1.000000e-03"))
+
+
+@pytest.mark.parametrize("text", ["", "onoise_total = 1e-3\n", "onoise_total = x\n"])
+def test_a_listing_without_total_or_parts_fails(text):
+    with pytest.raises(MeasureError):
+        noise.device_noise(text)
+
+
+def test_enc_is_noise_over_gain(tmp_path):
+    (tmp_path / "run.log").write_text("Note: True gmin stepping completed\n")
+    (tmp_path / "noise_parts.txt").write_text(LISTING)
+    time = np.arange(0, 8e-6, 10e-9)
+    write(tmp_path / "noise_gain.txt", {"time": time, "v(xdut.sh)": 0.25 + crrc(time, 2e-6, 1616)})
+    figures = noise.measure(tmp_path)
+    assert figures["gain_uv_per_e"] == pytest.approx(50, rel=0.005)
+    assert figures["enc_e"] == pytest.approx(10, rel=0.005)
+
+
+def test_a_missing_listing_fails(tmp_path):
+    (tmp_path / "run.log").write_text("\n")
+    with pytest.raises(MeasureError):
+        noise.measure(tmp_path)
+
+
+def test_a_transient_operating_point_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")
+    (tmp_path / "noise_parts.txt").write_text(LISTING)
+    with pytest.raises(MeasureError):
+        noise.measure(tmp_path)

@@ -1,0 +1,64 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+import pz  # noqa: E402
+from chainwaves import crrc  # noqa: E402
+from waves import MeasureError  # noqa: E402
+
+
+def table(dip=0.0, bump=0.0, charge=8400):
+    time = np.arange(0, 34e-6, 10e-9)
+    sh = 0.25 + crrc(time, 2e-6, charge)
+    inside = (time > 5e-6) & (time < 25e-6)
+    slow = np.where(inside, np.sin(np.pi * (time - 5e-6) / 20e-6) ** 2, 0.0)
+    sh = sh - dip * slow + bump * slow
+    return {"time": time, "v(xdut.sh)": sh}
+
+
+def test_a_one_percent_dip_reads_one_percent():
+    figures = pz.undershoot(table(dip=0.0042))
+    assert figures["undershoot_pct"] == pytest.approx(1.0, abs=0.02)
+    assert figures["pz_peak_mv"] == pytest.approx(420, rel=0.005)
+
+
+def test_the_dip_scales_with_the_peak_not_the_other_way():
+    small = pz.undershoot(table(dip=0.0042, charge=4200))
+    assert small["undershoot_pct"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_a_tail_above_the_baseline_is_no_undershoot():
+    assert pz.undershoot(table(bump=0.01))["undershoot_pct"] == 0
+
+
+def test_no_pulse_fails():
+    with pytest.raises(MeasureError):
+        pz.undershoot(table(charge=-10))
+
+
+def test_anode_error_against_the_leakage():
+    assert pz.anode_error("anode_pa = 5.1\n", 5e-12) == pytest.approx(2.0)
+    assert pz.anode_error("anode_pa = 4.9\n", 5e-12) == pytest.approx(2.0)
+    assert pz.anode_error("anode_pa = 0.02\n", 0.0) == pytest.approx(2.0)
+    assert pz.anode_error("anode_pa = 21\n", 20e-12) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("log", ["", "anode_pa = x\n", "anode_pa = 1\nanode_pa = 2\n"])
+def test_anode_error_refuses_a_garbled_log(log):
+    with pytest.raises(MeasureError):
+        pz.anode_error(log, 5e-12)
+
+
+def test_leakage_setting_reads_units(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_ILEAK", "20p")
+    assert pz.leakage_setting() == pytest.approx(20e-12)
+    monkeypatch.setenv("SIGNOFF_ILEAK", "0")
+    assert pz.leakage_setting() == 0
+    monkeypatch.setenv("SIGNOFF_ILEAK", "five")
+    with pytest.raises(MeasureError):
+        pz.leakage_setting()

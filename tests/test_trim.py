@@ -1,0 +1,205 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import trim  # noqa: E402
+from waves import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+END = trim.INJECTION + trim.WINDOW
+
+
+class Counter:
+    """A channel whose hit fires at and above a fixed trip point, counting the transients asked for."""
+
+    def __init__(self, level):
+        self.level = level
+        self.calls = 0
+
+    def __call__(self, charge):
+        self.calls += 1
+        return charge >= self.level
+
+
+def linear_channel(offset, step, bend=0.0):
+    """trip_at(code, guess) of a die whose trip point is offset at mid code and moves step a code."""
+    def trip_at(code, guess):
+        distance = code - trim.MID_CODE
+        return offset + step * distance + bend * distance * distance
+    return trip_at
+
+
+# BISECTION
+def test_bisection_lands_on_a_known_trip_point():
+    channel = Counter(137.3)
+    found = trim.bisect(channel, 0.0, 640.0)
+    assert found == pytest.approx(137.3, abs=trim.RESOLUTION)
+    assert channel.calls == 11
+
+
+def test_bisection_refuses_a_reversed_bracket():
+    with pytest.raises(MeasureError):
+        trim.bisect(Counter(100), 300.0, 100.0)
+
+
+def test_bracket_grows_upwards_from_a_low_guess():
+    low, high = trim.bracket(Counter(412.0), 150.0, 100.0)
+    assert low < 412.0 <= high
+    assert high - low == pytest.approx(200.0)
+
+
+def test_bracket_grows_downwards_and_below_zero():
+    low, high = trim.bracket(Counter(-77.0), 150.0, 100.0)
+    assert low < -77.0 <= high
+
+
+@pytest.mark.parametrize("level", [137.3, -77.0, 412.0, 3.1])
+def test_trip_point_from_either_side(level):
+    assert trim.trip_point(Counter(level), 150.0, 30.0) == pytest.approx(level, abs=trim.RESOLUTION)
+
+
+def test_a_channel_that_never_fires_fails():
+    with pytest.raises(MeasureError):
+        trim.trip_point(lambda charge: False, 150.0, 100.0)
+
+
+def test_a_channel_that_always_fires_fails():
+    with pytest.raises(MeasureError):
+        trim.trip_point(lambda charge: True, 150.0, 100.0)
+
+
+# CODE CHOICE
+def test_slope_of_a_linear_die():
+    assert trim.slope({8: 60.0, 10: 140.0, 11: 180.0}) == pytest.approx(40.0)
+    assert trim.slope({8: 60.0}) == trim.STEP_GUESS
+
+
+def test_a_trip_point_that_falls_with_the_code_fails():
+    with pytest.raises(MeasureError):
+        trim.slope({8: 180.0, 10: 100.0})
+
+
+@pytest.mark.parametrize("trips", [{8: 100.0, 9: 140.0, 10: 180.0}, {10: 180.0, 9: 140.0, 8: 100.0}])
+def test_the_closest_code_in_either_order(trips):
+    assert trim.closest(trips) == 9
+    assert trim.neighbour(trips, 9) == 10
+
+
+def test_the_closest_code_when_the_higher_code_is_better():
+    assert trim.closest({9: 118.0, 10: 162.0}) == 10
+    assert trim.closest({10: 162.0, 9: 118.0}) == 10
+    assert trim.neighbour({10: 162.0}, 10) == 9
+
+
+def test_a_tie_goes_to_the_lower_code():
+    assert trim.closest({9: 130.0, 10: 170.0}) == 9
+    assert trim.closest({10: 170.0, 9: 130.0}) == 9
+
+
+def test_prediction_stays_inside_the_codes():
+    assert trim.predict({8: -900.0}) == 15
+    assert trim.predict({8: 1200.0}) == 0
+
+
+@pytest.mark.parametrize("offset, step, bend", [(60.0, 40.0, 0.0), (229.0, 38.0, 0.0), (150.0, 41.0, 0.0),
+                                                 (-40.0, 44.0, 0.6), (290.0, 36.0, -0.5)])
+def test_search_picks_the_best_code_of_the_die(offset, step, bend):
+    trip_at = linear_channel(offset, step, bend)
+    trips, code = trim.search(trip_at)
+    every = {each: trip_at(each, 0) for each in trim.CODES}
+    assert abs(every[code] - trim.TARGET) == min(abs(value - trim.TARGET) for value in every.values())
+    assert trips[trim.MID_CODE] == offset
+    assert len(trips) <= 4
+
+
+def test_search_ends_at_the_top_code_when_the_range_is_short():
+    trips, code = trim.search(linear_channel(-400.0, 40.0))
+    assert code == 15
+    assert trips[15] == pytest.approx(-400.0 + 7 * 40.0)
+
+
+# NGSPICE OUTPUT
+def test_a_stopped_transient_reads_as_stopped():
+    assert trim.stopped((CASES / "trim_stopped.txt").read_text(), END) is True
+
+
+def test_a_full_transient_reads_as_not_stopped():
+    assert trim.stopped((CASES / "trim_full.txt").read_text(), END) is False
+
+
+def test_a_breakpoint_message_without_a_short_run_fails():
+    text = (CASES / "trim_full.txt").read_text() + "\n3 : condition met: stop  when v(hit) > 0.9\n"
+    with pytest.raises(MeasureError):
+        trim.stopped(text, END)
+
+
+def test_read_value_takes_the_last_number():
+    assert trim.read_value("trim_end = 1.0e-05\nx\ntrim_end = 1.3e-05\n", "trim_end") == pytest.approx(1.3e-5)
+
+
+@pytest.mark.parametrize("text", ["", "trim_end = nan\n", "trim_end = 1.3e-0x5\n", "Warning from checkvalid: vector trim_end is not available\n"])
+def test_a_missing_or_garbled_value_fails(text):
+    with pytest.raises(MeasureError):
+        trim.read_value(text, "trim_end")
+
+
+def test_operating_point_keeps_nodes_and_skips_device_internals():
+    nodes = trim.operating_point((CASES / "trim_op.txt").read_text())
+    assert nodes["xdut.sh"] == pytest.approx(0.2558723)
+    assert nodes["in"] == pytest.approx(1.1683928)
+    assert not any("#" in name or name.startswith("m.") for name in nodes)
+
+
+def test_an_empty_operating_point_fails():
+    with pytest.raises(MeasureError):
+        trim.operating_point("No. of Data Rows : 1\n")
+
+
+def test_nodesets_leave_out_the_switched_dac_legs_only():
+    assert trim.trim_dependent("xdut.xtdac.d0") and trim.trim_dependent("trim3") and trim.trim_dependent("trim2_src")
+    assert not trim.trim_dependent("xdut.xdisc.o2") and not trim.trim_dependent("xdut.itrim")
+
+
+def test_failure_finds_an_error_after_a_prompt():
+    assert "no such device" in trim.failure((CASES / "trim_error.txt").read_text())
+    assert trim.failure("doAnalyses: TRAN:  Timestep too small; time = 1e-05\n") is not None
+
+
+def test_clean_logs_have_no_failure():
+    for name in ("trim_stopped.txt", "trim_full.txt", "trim_op.txt"):
+        assert trim.failure((CASES / name).read_text()) is None
+
+
+def test_fired_follows_the_sign_of_the_charge():
+    assert trim.fired(True, 120.0) and not trim.fired(False, 120.0)
+    assert trim.fired(False, -60.0) and not trim.fired(True, -60.0)
+
+
+def test_a_pulse_of_the_wrong_size_fails():
+    trim.check_pulse(274, 274 * trim.GAIN * 0.85)
+    for ratio in (0.4, 2.5, -1.0):
+        with pytest.raises(MeasureError):
+            trim.check_pulse(274, 274 * trim.GAIN * ratio)
+
+
+# DECK AND COMMAND
+def test_deck_sets_the_code_on_the_trim_inputs():
+    text = trim.deck("trim test", "header.spice", "cells.spice", 1.8, 11)
+    assert "Vtrim0 trim0_src 0 1.8" in text and "Vtrim1 trim1_src 0 1.8" in text
+    assert "Vtrim2 trim2_src 0 0" in text and "Vtrim3 trim3_src 0 1.8" in text
+    assert "Rtrim2 trim2_src trim2 10k" in text
+    assert text.startswith("trim test\n") and text.rstrip().endswith(".end")
+
+
+def test_the_command_fails_without_its_environment(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "threshold_e" not in done.stdout
