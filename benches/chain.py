@@ -15,6 +15,7 @@ MAIN = 2e-6                 # 1616 e-
 SMALL = 12e-6               # 274 e-
 LARGE = 22e-6               # 8400 e-
 PILEUP = (40e-6, 41.5e-6)   # 1616 e- twice
+START_RESET = 0.5e-6        # clears the latches left open by the operating point
 RESETS = (8e-6, 18e-6, 25.5e-6, 36e-6)
 RESET_WIDTH = 0.5e-6
 
@@ -24,9 +25,10 @@ def logic_level(table):
 
 
 def check_schedule(time, rst, level):
+    planned = (START_RESET, *RESETS)
     found = edges(time, rst, level, time[0], time[-1])
-    if len(found) != len(RESETS) or any(abs(seen - planned) > 20e-9 for seen, planned in zip(found, RESETS)):
-        raise MeasureError(f"rst rises at {found}, not at the schedule {list(RESETS)}")
+    if len(found) != len(planned) or any(abs(seen - when) > 20e-9 for seen, when in zip(found, planned)):
+        raise MeasureError(f"rst rises at {found}, not at the schedule {list(planned)}")
 
 
 def pulse_case(time, sh, hold, hit, peak_flag, level, start, stop, expected_mv, baseline):

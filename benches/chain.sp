@@ -2,8 +2,9 @@ chain: the whole channel at one corner, pulses of 1616, 274, 8400 and a pile-up 
 .param ileak=5p
 .include frontend.spice
 
-* rst clears after the 1616 e- pulse, after the 274 e- pulse, inside the 8400 e- time over threshold and at the end.
-Vrst rst_src 0 pwl(0 0 8u 0 8.001u {vddd} 8.5u {vddd} 8.501u 0 18u 0 18.001u {vddd} 18.5u {vddd} 18.501u 0
+* rst first clears the latches, whose state the operating point leaves open, then follows the
+* 1616 e- pulse, the 274 e- pulse, falls inside the 8400 e- time over threshold and ends the run.
+Vrst rst_src 0 pwl(0 0 0.5u 0 0.501u {vddd} 1u {vddd} 1.001u 0 8u 0 8.001u {vddd} 8.5u {vddd} 8.501u 0 18u 0 18.001u {vddd} 18.5u {vddd} 18.501u 0
 + 25.5u 0 25.501u {vddd} 26u {vddd} 26.001u 0 36u 0 36.001u {vddd} 36.5u {vddd} 36.501u 0)
 Rrst rst_src rst 1k
 

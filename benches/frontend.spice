@@ -4,14 +4,16 @@
 .include detector.spice
 .param vbl_level=0.25
 .param vth_level={vbl_level + 150*50u}
-.option gmin=1e-15
+.option gmin=1e-15 abstol=1e-14
 
 * OPERATING POINT
-* The gate filters of the CSA and stage-1 sources hang on an off transistor, which Newton
-* cannot find from zero, and the baseline holder and common gate run on nA. These guesses
-* let the operating point converge without the transient fallback.
-.nodeset v(xdut.xcsa.ndf)=0.76 v(xdut.xshaper.ndf)=0.76 v(xdut.xcsa.vbpf)=0.75 v(xdut.xshaper.vbpf)=0.75
-.nodeset v(xdut.xshaper.vref2)=1.03 v(xdut.sh)=0.25 v(xdut.xcsa.g)=1.05 v(xdut.por)=0
+* The baseline holder and the common gate run on nA and the bias core also has a state with no
+* current, so Newton needs guesses. The CSA input level follows the corner's supply, from
+* 0.97 V at ss_cold to 1.38 V at ff_hot.
+.param in_guess={1.16 + (vdd - 1.8)*2.1}
+.nodeset v(xdut.xbias.na)=0.57 v(xdut.xbias.ns)=0 v(xdut.por)=0
+.nodeset v(in)={in_guess} v(xdut.out)={in_guess + 0.05} v(xdut.pz)={in_guess} v(xdut.xcsa.g)={in_guess - 0.11}
+.nodeset v(xdut.xshaper.vref2)={(0.25 + 5.7*in_guess)/6.7} v(xdut.sh)=0.25
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}

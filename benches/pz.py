@@ -21,7 +21,7 @@ def undershoot(table):
         raise MeasureError("no shaped pulse above the baseline")
     _, tail = window(time, sh, INJECTION + 3e-6, INJECTION + 30e-6)
     dip = max(baseline - float(tail.min()), 0.0)
-    return {"undershoot_pct": dip / amplitude * 100, "pz_peak_mv": amplitude * 1e3}
+    return {"undershoot_pct": dip / amplitude * 100, "pz_peak_mv": amplitude * 1e3, "baseline_v": baseline}
 
 
 def anode_error(log_text, leakage):

@@ -132,7 +132,9 @@ def phase_margin(frequency, gain):
         share = low / (low - high)
         at = phase[index] + share * (phase[index + 1] - phase[index])
         where = math.exp(math.log(frequency[index]) + share * (math.log(frequency[index + 1]) - math.log(frequency[index])))
-        margins.append((180 + math.degrees(at), where))
+        # the sweep may start on another branch of the phase, so the margin is folded into (-180, 180]
+        margin = (180 + math.degrees(at) + 180) % 360 - 180
+        margins.append((margin if margin != -180 else 180.0, where))
     return min(margins)
 
 

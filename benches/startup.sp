@@ -36,6 +36,10 @@ Cbus bus 0 1p
 Chit hit 0 10f
 Cpeak peak 0 10f
 
+* The reference also has a state with no current, so the operating point at full supply is
+* pointed at the running one.
+.nodeset v(xdut.xbias.na)=0.55 v(xdut.xbias.ns)=0
+
 * Every source starts at 0, so the transient's own operating point is the discharged circuit.
 * With vbl and vth already up it does not converge at ss_cold.
 .tran 20n {tramp + 200u}
@@ -62,7 +66,7 @@ let last = length(time) - 1
 
 * BIAS SETTLING
 * The drop on R1 is the core current itself, held to 1%. Each ib_* port sits on its block's
-* diode, where 1 mV is about 1% of the current at the blocks' current density.
+* diode, where 1 mV is 1% of the current or less (gm/ID 3 to 10).
 let core = v(xdut.xbias.nr)
 let out = abs(core - core[last]) gt 0.01 * abs(core[last])
 foreach node ib_csa ib_shaper ib_disc ib_tdac ib_stretcher ib_buffer

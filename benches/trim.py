@@ -22,13 +22,14 @@ ILEAK = "5p"
 MID_CODE = 8
 CODES = range(16)
 STEP_GUESS = 40.0           # electrons per code, 2 mV at the nominal gain
-# A transient of the channel starts with a kick of about 2 mV on sh that has died out by 8 us,
-# so the charge arrives at 10 us and a hit counts only after 9.9 us.
-INJECTION = 10e-6
-QUIET = 9.9e-6
+INJECTION = 2e-6
+QUIET = 1.9e-6              # a hit counts from here on
 WINDOW = 3e-6               # past the peak and the comparator delay at every corner
 STEP = "100n"
 RESOLUTION = 0.5            # electrons
+SETTLE_STEP = "1u"
+RELEASE_LIMIT = 400e-6
+SETTLED = 20e-6             # after the release of por
 CEILING = 1500.0            # electrons either side of zero
 SOURCE = "@i.xph.iph[pulse]"
 
@@ -165,6 +166,27 @@ def operating_point(text):
     return nodes
 
 
+def last_row(text, names):
+    """Node voltages at the last time point of a wrdata table written with wr_singlescale and wr_vecnames."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError("the settled state has no rows")
+    wanted = ["time", *(f"v({name})" for name in names)]
+    if [word.lower() for word in lines[0]] != [word.lower() for word in wanted]:
+        raise MeasureError("the settled state has other columns than asked for")
+    try:
+        values = [float(word) for word in lines[-1]]
+    except ValueError:
+        raise MeasureError("the settled state has a row that is not numbers") from None
+    if len(values) != len(wanted):
+        raise MeasureError("the last row of the settled state is cut short")
+    return dict(zip(names, values[1:]))
+
+
+def nodesets(nodes):
+    return [f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items()) if not trim_dependent(name)]
+
+
 def trim_dependent(node):
     """Nodes whose operating point jumps with the trim code: the bit inputs and the DAC's switched legs.
     A nodeset from another code would hold them at the wrong level, and ngspice then falls back to
@@ -232,8 +254,9 @@ def deck(title, header, netlist, vddd, code, extra=()):
         "Rprobe probe_src probe 10k",
         "",
         "* DETECTOR AND CHANNEL",
-        "Vanode anode in 0",
-        f"Xdet anode detector ileak={ILEAK}",
+        "* The detector sits on in itself. A 0 V meter between two nodesets leaves them apart at",
+        "* the operating point, and the charge that the transient then shares between them kicks sh.",
+        f"Xdet in detector ileak={ILEAK}",
         f"Xph in photon q=0 t0={INJECTION}",
         "xdut in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss channel",
         "Cbus bus 0 1p",
@@ -303,21 +326,51 @@ class Channel:
         self.session.run("set num_threads=1", "save v(hit) v(xdut.sh)")
 
     def settle(self):
-        """Operating point from scratch in its own run, written as the nodesets of the search deck."""
-        path = self.folder / "trim_op.sp"
-        body = deck("trim operating point", self.header, self.netlist, self.vddd, self.code)
-        control = "\n".join([".control", "set num_threads=1", "op", "print all", ".endc", ".end", ""])
-        path.write_text(body.replace("\n.end\n", "\n" + control))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True, timeout=1800)
-        text = done.stdout + done.stderr
-        self.log.write(text)
-        if done.returncode or (problem := failure(text)):
-            raise MeasureError(f"operating point failed: {problem if done.returncode == 0 else done.returncode}")
-        nodes = operating_point(text)
+        """Nodesets of the search deck, from an operating point in a run of its own.
+
+        The power-on delay of the bias block is bistable at DC, and ngspice's operating point
+        may keep por pending. When it does, a transient runs past the release, and a second
+        operating point, seeded with the state at its end, gives the released channel."""
+        session = self.open("trim_op.sp", {})
+        try:
+            nodes = operating_point(session.run("op", "print all"))
+            pending = nodes.get("xdut.por", self.vddd) > self.half
+            if pending:
+                state = self.released(session, sorted(nodes))
+        finally:
+            session.close()
+        if pending:
+            session = self.open("trim_released.sp", state)
+            try:
+                nodes = operating_point(session.run("op", "print all"))
+            finally:
+                session.close()
+            if nodes.get("xdut.por", self.vddd) > self.half:
+                raise MeasureError("por is pending at the operating point even from a released state")
         search_deck = self.folder / "trim_search.sp"
-        nodesets = [f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items()) if not trim_dependent(name)]
-        search_deck.write_text(deck("trim search", self.header, self.netlist, self.vddd, self.code, nodesets))
+        search_deck.write_text(deck("trim search", self.header, self.netlist, self.vddd, self.code, nodesets(nodes)))
         return search_deck
+
+    def open(self, name, guess):
+        path = self.folder / name
+        path.write_text(deck(f"trim {path.stem}", self.header, self.netlist, self.vddd, self.code, nodesets(guess)))
+        session = Session(path, self.log)
+        session.run("set num_threads=1")
+        return session
+
+    def released(self, session, names):
+        """Node voltages a while after por falls in a transient from the operating point."""
+        text = session.run("delete all", f"stop when v(xdut.por) < {self.half}",
+                           f"tran {SETTLE_STEP} {RELEASE_LIMIT} 0 {SETTLE_STEP}", "let trim_end = vecmax(time)", "print trim_end")
+        if not stopped(text, RELEASE_LIMIT):
+            raise MeasureError(f"por is still pending after {RELEASE_LIMIT * 1e6:g} us")
+        release = read_value(text, "trim_end")
+        text = session.run("delete all", f"stop when time > {release + SETTLED}", "resume", "let trim_end = vecmax(time)", "print trim_end")
+        if not stopped(text, RELEASE_LIMIT):
+            raise MeasureError("the transient ended before the channel had settled")
+        table = self.folder / "trim_settled.txt"
+        session.run("set wr_singlescale", "set wr_vecnames", f"wrdata {table.name} " + " ".join(f"v({name})" for name in names))
+        return last_row(table.read_text() if table.is_file() else "", names)
 
     def set_code(self, code):
         if code not in CODES:
@@ -338,7 +391,7 @@ class Channel:
             "print trim_end",
         )
         self.runs += 1
-        self.log.write(f"trim_timing {charge:.2f} e- at code {self.code}: {time.monotonic() - self.clock:.2f} s\n")
+        self.log.write(f"transient {self.runs}: {charge:.2f} e- at code {self.code} in {time.monotonic() - self.clock:.2f} s\n")
         self.clock = time.monotonic()
         halted = stopped(text, end)
         if charge > 0 and not halted:

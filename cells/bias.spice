@@ -41,7 +41,7 @@ XMK6 ib_buffer nc no6 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32
 
 * POWER-ON DELAY
 * The delay capacitor is charged by the supply detector's margin. The branch MLD-RL carries
-* (vdd - VSG)/RL, at most 1.25 uA, and MLM returns a quarter of it against a quarter of the
+* (vdd - VSG)/RL, at most 2 uA, and MLM returns a quarter of it against a quarter of the
 * 1 uA threshold in MCS. The node rises only once vdd exceeds VSG(MLD) + 1 uA * RL, and the
 * PTAT drop on RL cancels the temperature drift of VSG. While the core is still weak the
 * margin is a quarter of a small current, so the delay cannot run out early on a slow ramp.
@@ -49,12 +49,15 @@ XMLD1 ny ny vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.73 as=0.73 p
 XMLD2 ny ny vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XMLD3 ny ny vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XMLD4 ny ny vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XRL ny nx vss sky130_fd_pr__res_high_po_0p35 l=1000
-XMLS1 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA in five units, so a weak core gives little margin
+XRL ny nx vss sky130_fd_pr__res_high_po_0p35 l=800
+XMLS1 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA in eight units, twice the threshold, so mismatch cannot hold por at full supply
 XMLS2 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLS3 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLS4 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLS5 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS6 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS7 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS8 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLM nh ny vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XMCS nd nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.25 uA threshold
 XCD nd vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14

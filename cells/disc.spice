@@ -22,10 +22,8 @@ XML2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 as=0.58 pd=
 * The clamp holds o2 within an lvt VGS of o1 while idle. Without it o2 falls onto itrim,
 * the cascode leaves saturation and the trim node capacitance slows the first edge.
 XMK vdd o1 o2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire load estimate
-Cwo2 o2 vss 2f
-* wire load estimate
-Cwitrim itrim vss 5f
+Cwo2 o2 vss 2f $ wire load estimate
+Cwitrim itrim vss 5f $ wire load estimate
 
 * SECOND STAGE
 XM5 x2 o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small gate on o2, trips near the o1 level

@@ -27,21 +27,31 @@ XCc d2 sh sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF Miller, C2 makes fee
 
 * BASELINE HOLDER
 * The output current is a fortieth of the pair's, so the loop time constant is about 2.5 ms on 10 pF.
-XMb1 na sh tb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion pair
-XMb2 nb vbl tb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb1 na sh tb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ weak inversion pair, area for offset
+XMb2 nb vbl tb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMbt tb vbw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 nA tail
-XMna na na vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=4.2 nf=4 ad=2.44 as=2.44 pd=18.2 ps=18.2 $ forty output units wide
-XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=4.2 nf=4 ad=2.44 as=2.44 pd=18.2 ps=18.2
-XMnbo vref2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/40 pull-down
-XMnao pu na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/40 pull-up
-XMpu pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so DIBL does not skew the 25 pA mirror
-XMpuo vref2 pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMna na na vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ forty output units wide, L 16 against DIBL
+XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMnbo vref2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/40 pull-down, area for offset
+XMnao pu na vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/40 pull-up
+XMpu pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so DIBL does not skew the 25 pA mirror
+XMpuo vref2 pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCb vref2 vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF hold of the stage-2 reference
 
 * FAST MODE UNDER POR
-* Only the tail is switched. A switch on vref2 would leak more than the 25 pA output current.
-XMbf tbf vbw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 400 nA more tail, loop 100 times faster
+* por adds tail current and closes 1:1 output paths beside the 1:40 ones. When open, each path's
+* inner node is pulled to the far rail, so its switch on vref2 sees a reverse VGS and leaks fA,
+* far below the 25 pA that the holder works with.
+XMbf tbf vbw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 300 nA more tail, loop near 0.5 MHz
 XMsf tb porb tbf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnbf nbf nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 1:1 pull-down
+XMsn vref2 por nbf vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMkn nbf por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds nbf high when open
+XMnaf puf na vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 1:1 pull-up
+XMpuf puf puf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpufo pfo puf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsp vref2 porb pfo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMkp pfo porb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds pfo low when open
 XMip porb por vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMin porb por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -61,10 +71,10 @@ XMbwn vbw nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 p
 * GATE FILTERS OF THE STAGE-1 SOURCES
 * As in the CSA: the mirrored reference noise would reach the virtual ground, so the gates
 * sit behind an off transistor and a MOS capacitor, bypassed under por.
-XMfn ndf nd nd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VGS = 0, near 1 GOhm, far above the gate leakage
+XMfn ndf vcn nd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate 0.3 V up on vcn, 0.1 to 10 GOhm over the corners
 XMbn ndf por nd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCfn ndf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, MIM because a MOS gate leaks more than the filter passes
-XMfp vbpf vbp vbp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VSG = 0, near 1 GOhm
+XMfp vbpf vcn vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the same on the load gate
 XMbp vbpf por vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vdd
 

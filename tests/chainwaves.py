@@ -11,6 +11,7 @@ STEP = 10e-9
 END = 46e-6
 PULSES = [(2e-6, 1616), (12e-6, 274), (22e-6, 8400), (40e-6, 1616), (41.5e-6, 1616)]
 RESETS = [8e-6, 18e-6, 25.5e-6, 36e-6]
+START_RESET = 0.5e-6
 
 
 def crrc(time, start, charge, tau=1e-6, gain=GAIN):
@@ -39,7 +40,7 @@ def good_chain(gain=GAIN, flag_delay=0.3e-6, extra_hit=False, rearm_after_reset=
     if extra_hit:
         hit[(time > 7.2e-6) & (time < 7.4e-6)] = HIGH
     rst = np.zeros_like(time)
-    for moment in RESETS:
+    for moment in [START_RESET, *RESETS]:
         rst[(time >= moment + shift_schedule) & (time < moment + shift_schedule + 0.5e-6)] = HIGH
     hold = np.full_like(time, VBL)
     peak = np.zeros_like(time)

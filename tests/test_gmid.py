@@ -193,3 +193,17 @@ def test_missing_pdk_root_stops_the_sweep(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SystemExit):
         sweep.model_library()
+
+
+def test_summary_shows_known_points_and_marks_the_unreached(monkeypatch):
+    monkeypatch.setattr(sweep, "DEVICES", {"nfet_01v8": (+1, [2.0])})
+    length = synthetic_length()
+    rows = [{"l_um": 2.0, "vgs_v": vgs, "gm_id": gm_id, "id_per_square": density, "id_a": density * 2,
+             "ft_hz": 1e8, "flicker_area_v2um2_hz": 1e-12, "white_v2_hz": 1e-17}
+            for vgs, gm_id, density in zip(length["vgs_v"], length["gm_id"], length["id_per_square"])]
+    slow = [dict(row, vgs_v=row["vgs_v"] + 0.1) for row in rows]
+    text = sweep.summary({("nfet_01v8", "tt"): rows, ("nfet_01v8", "ss"): slow}, 0.9, 4.0)
+    line = next(line for line in text.splitlines() if line.split()[:1] == ["20"])
+    assert line.split()[1:5] == ["0.600", "0.700", "0.700", "ss"]
+    line = next(line for line in text.splitlines() if line.split()[:1] == ["5"])
+    assert line.split()[1:4] == ["-", "-", "-"]

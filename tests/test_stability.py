@@ -117,3 +117,12 @@ def test_double_injection_in_ngspice_matches_the_analytic_margin(tmp_path, deck)
     # load divider 2k/(1k+2k) scales the loop gain to 667
     assert margin == pytest.approx(analytic_margin(1000 * 2 / 3, 100, 1e6), abs=1.0)
     assert where == pytest.approx(6.6e4, rel=0.1)
+
+
+def test_a_phase_that_starts_a_turn_away_gives_the_same_margin():
+    frequency = np.logspace(-1, 9, 2001)
+    gain = two_pole(frequency, 1000, 100, 1e5)
+    plain, _ = stability.phase_margin(frequency, gain)
+    for turns in (1, -1):
+        shifted, _ = stability.phase_margin(frequency, gain * np.exp(1j * (2 * math.pi * turns + 1e-9)))
+        assert shifted == pytest.approx(plain, abs=0.01)

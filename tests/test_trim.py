@@ -11,7 +11,7 @@ import trim  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-END = trim.INJECTION + trim.WINDOW
+END = 13e-6                 # end of the transients in the recorded logs
 
 
 class Counter:

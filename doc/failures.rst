@@ -1,0 +1,89 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was brought up at tt, with its cause and the fix
+that is now in the cells or benches.
+
+Reference noise through the current mirrors
+-------------------------------------------
+
+The first noise run gave 142 e- rms at 60 C. Most of it came from the bias block and the 1 uA
+diodes of the CSA and stage 1, because the fold sink mirrors its reference 50 times and the load
+10 times, and the noise current of the reference is multiplied with it.
+
+Fix: the gates of the fold sink and load source of the CSA and of stage 1 sit behind a
+low-VT transistor at VGS = 0 (near 1 GOhm) and a 5 pF MIM capacitor. por bypasses the filter
+while the bias settles. The same noise run then gave 24 e- rms.
+
+Gate leakage on the filtered gates
+----------------------------------
+
+With a thin-oxide transistor as the filter capacitor, and a long transistor as the resistor, the
+filtered gate settled 100 mV below its diode. The tunnelling current of the capacitor's own gate
+and of the 160 um2 sink gate was larger than the pseudo-resistor could pass.
+
+Fix: MIM capacitors, and a wider, shorter low-VT pseudo-resistor. The offset is now about 6 mV.
+
+Input device of stage 1 against the CSA input device
+----------------------------------------------------
+
+The pole-zero node sat 25 mV above the CSA input although both devices ran at the same current
+density. The kit's model gives a device of w=12 nf=8 another threshold than one of w=3 nf=2,
+although the fingers are equal.
+
+Fix: M1 is four separate instances of exactly the stage-1 input device. The offset is now 5 mV.
+
+Baseline holder offset
+----------------------
+
+The shaped baseline sat 24 mV above VBL. Two causes: the off switches of the fast mode on the
+stage-2 reference node leaked more than the 25 pA output current of the holder, and the 1:40
+output mirrors had different lengths, so DIBL skewed the ratio at pA.
+
+Fix: the fast mode switches only the tail current, the output mirrors divide by width at equal
+length, and the PMOS return mirror is 8 um long. The offset is now about 6 mV, which the trim
+takes out.
+
+Common-gate current into the virtual ground
+-------------------------------------------
+
+With the source of Ms on the stage-1 virtual ground, the displacement current of the common gate
+of Mf, Mz and Ms flows into the shaper after every pulse and is not cancelled.
+
+Fix: Ms sits on its own replica of the input level (a diode at the M1 current density), decoupled
+by 0.8 pF, outside the signal path.
+
+Operating point of the whole channel
+------------------------------------
+
+In ngspice's HSPICE-compatible mode, the operating point of the channel did not converge on some
+mismatch seeds, and the transient fallback left the baseline holder and the pole-zero network
+unsettled (sh at 2 mV). The filtered gates hang on an off transistor, which Newton cannot find
+from zero.
+
+Fix: the benches give node sets for the filtered gates, the stage-2 reference, the common gate
+and por. Every post script now fails a run whose log shows the transient fallback, so such a
+seed is reported as not measured instead of as a figure.
+
+por held high by mismatch
+-------------------------
+
+On 4 of 16 mismatch seeds at tt the whole channel sat with por high, so the common gate was
+pulled low and the CSA had no reset pole. The supply detector of the bias block compared a
+branch current capped at 1.25 times its threshold, so its margin at full supply was only 25%,
+and the mirror mismatch of its small devices ate it. The operating point then hung with the
+delay node half way, where the two currents balance.
+
+Fix: the branch is capped at twice the threshold (eight sink units) and RL is shorter
+(l = 800), so the threshold lies near 1.3 V and the margin at 1.7 V is about 40%. All 16 seeds
+of a bias-only run now release por.
+
+Broken model bin at ss
+----------------------
+
+The start-up bench failed at ss_cold because the nA sink of the common gate (nfet_01v8,
+W 0.42, L 20) falls in a bin whose ss model has a negative Pclm. With model checks off, ngspice
+gives NaN at zero bias and the operating point fails. pfet_01v8 at W 0.42, L 20, and
+pfet_01v8_hvt at W 0.42 for L of 8 and more, share the fault.
+
+Fix: the sink is W 0.56. No device of the channel uses those bins.
