@@ -14,9 +14,9 @@ from waves import MeasureError  # noqa: E402
 
 LISTING = """inoise_total = 1e-07
 onoise_total = 5.000000e-04
-onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt = 3.000000e-04
-onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf = 2.000000e-04
-onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt.id = 2.236068e-04
+onoise_total.m.xdut.xcsa.xm1a.msky130_fd_pr__pfet_01v8_lvt = 3.000000e-04
+onoise_total.m.xdut.xcsa.xm1a.msky130_fd_pr__pfet_01v8_lvt.1overf = 2.000000e-04
+onoise_total.m.xdut.xcsa.xm1a.msky130_fd_pr__pfet_01v8_lvt.id = 2.236068e-04
 onoise_total_r.xdut.xshaper.xr1.x0.rbody = 3.000000e-04
 onoise_total_r.xdut.xshaper.xr1.x0.rbody_thermal = 3.000000e-04
 onoise_total_r.xdut.xshaper.xr1.x0.rhead = 1.732051e-04
@@ -29,7 +29,7 @@ onoise_total.m.xdut.xbuffer.xm5.msky130_fd_pr__nfet_01v8 = 1.414214e-04
 def test_device_noise_adds_a_resistors_parts_and_skips_sub_parts():
     total, parts = noise.device_noise(LISTING)
     assert total == pytest.approx(5e-4)
-    assert parts["xdut.xcsa.xm1"] == pytest.approx(3e-4)
+    assert parts["xdut.xcsa.xm1a"] == pytest.approx(3e-4)
     assert parts["xdut.xshaper.xr1"] == pytest.approx(math.sqrt(9e-8 + 3e-8))
     assert parts["xdet"] == pytest.approx(1.414214e-4)
 
