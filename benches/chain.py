@@ -12,11 +12,11 @@ FULL_SCALE = 8400 * GAIN    # 0.42 V
 # SCHEDULE
 # The same times stand in benches/chain.sp.
 MAIN = 2e-6                 # 1616 e-
-SMALL = 12e-6               # 274 e-
-LARGE = 22e-6               # 8400 e-
-PILEUP = (40e-6, 41.5e-6)   # 1616 e- twice
+SMALL = 14e-6               # 274 e-
+LARGE = 24e-6               # 8400 e-
+PILEUP = (42e-6, 43.5e-6)   # 1616 e- twice
 START_RESET = 0.5e-6        # clears the latches left open by the operating point
-RESETS = (8e-6, 18e-6, 25.5e-6, 36e-6)
+RESETS = (11e-6, 20e-6, 27.5e-6, 38e-6)
 RESET_WIDTH = 0.5e-6
 
 

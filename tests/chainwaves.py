@@ -8,9 +8,9 @@ VBL = 0.25
 HIGH = 1.8
 GAIN = 50e-6
 STEP = 10e-9
-END = 46e-6
-PULSES = [(2e-6, 1616), (12e-6, 274), (22e-6, 8400), (40e-6, 1616), (41.5e-6, 1616)]
-RESETS = [8e-6, 18e-6, 25.5e-6, 36e-6]
+END = 48e-6
+PULSES = [(2e-6, 1616), (14e-6, 274), (24e-6, 8400), (42e-6, 1616), (43.5e-6, 1616)]
+RESETS = [11e-6, 20e-6, 27.5e-6, 38e-6]
 START_RESET = 0.5e-6
 
 
@@ -38,7 +38,7 @@ def good_chain(gain=GAIN, flag_delay=0.3e-6, extra_hit=False, rearm_after_reset=
     threshold = VBL + 150 * GAIN
     hit = np.where(sh > threshold, HIGH, 0.0)
     if extra_hit:
-        hit[(time > 7.2e-6) & (time < 7.4e-6)] = HIGH
+        hit[(time > 9.2e-6) & (time < 9.4e-6)] = HIGH
     rst = np.zeros_like(time)
     for moment in [START_RESET, *RESETS]:
         rst[(time >= moment + shift_schedule) & (time < moment + shift_schedule + 0.5e-6)] = HIGH

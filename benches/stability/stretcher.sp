@@ -26,3 +26,8 @@ Cbus bus 0 1p
 * only leakage at that operating point.
 Varm xstretcher.armb 0 0
 Vpeak xstretcher.peakq 0 0
+
+* A held value above sh with the charging device off is also a DC solution. A leak of
+* picoamperes towards sh leaves only the tracking one, and 1 Gohm is nothing against 2 pF at the
+* crossover.
+Rtrack hold sh 1G
