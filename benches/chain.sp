@@ -18,8 +18,13 @@ Xph5 in photon q=1616 t0=43.5u
 op
 let anode_pa = -i(vanode)*1e12
 print anode_pa
+* GLOBAL THRESHOLD
+* The threshold DAC is set 150 e- above the baseline of the operating point, as after a baseline
+* measurement on the chip, so the trim code stays at mid-scale at every corner.
+let vth_cal = v(xdut.sh) + 150*50u
+alter @vth[dc] = $&vth_cal
 print v(in) v(xdut.out) v(xdut.pz) v(xdut.sh) v(xdut.hold) v(bus) v(xdut.xcsa.g) v(xdut.xshaper.vref2)
-tran 5n 48u 0 20n
+tran 5n 48u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata chain.txt v(xdut.sh) v(xdut.hold) v(hit) v(peak) v(rst) v(bus) v(vbl)

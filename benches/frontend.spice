@@ -5,6 +5,10 @@
 .param vbl_level=0.25
 .param vth_level={vbl_level + 150*50u}
 .option gmin=1e-15 abstol=1e-14
+* Trapezoidal integration rings on the logic nodes at a 20 ns step and fakes a drop of the hold
+* node when the stretcher latches, so the benches integrate with gear. At a 20 ns step gear in turn
+* can leave the arm latch on its balance point, so the benches with stretcher logic step at 5 ns.
+.option method=gear
 
 * OPERATING POINT
 * The baseline holder and the common gate run on nA and the bias core also has a state with no

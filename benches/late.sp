@@ -9,6 +9,11 @@ Xph1 in photon q=274 t0=2.005m
 op
 let anode_pa = -i(vanode)*1e12
 print anode_pa
+* GLOBAL THRESHOLD
+* The threshold DAC is set 150 e- above the baseline of the operating point, as after a baseline
+* measurement on the chip, so the trim code stays at mid-scale at every corner.
+let vth_cal = v(xdut.sh) + 150*50u
+alter @vth[dc] = $&vth_cal
 tran 50n 2.015m 1.995m 1u
 set wr_singlescale
 set wr_vecnames

@@ -1,62 +1,31 @@
 linearity: held peak on the bus from 840 to 8400 e- in six steps, best-fit line
-.include ../cells/channel.spice
-.include detector.spice
 .param ileak=5p
-.param vbl_level=0.25
-.param vth_level={vbl_level + 150*50u}
-.option gmin=1e-15
-* Trapezoidal integration rings on the logic nodes at a 20 ns step and fakes a drop of the
-* hold node when the stretcher latches, so the deck integrates with gear.
-.option method=gear
+.include frontend.spice
 
-* SUPPLIES AND LEVELS
-Vdd vdd 0 {vdd}
-Vddd vddd 0 {vddd}
-Vss vss 0 0
-Vbl vbl_src 0 {vbl_level}
-Rbl vbl_src vbl 10k
-Vth vth_src 0 {vth_level}
-Rth vth_src vth 10k
-
-* DIGITAL INPUTS
 * rst at the start sets the stretcher idle, then clears it 7 us after each shaped peak.
 Vrst rst_src 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0 11u 0 11.001u {vddd} 11.5u {vddd} 11.501u 0 31u 0
 + 31.001u {vddd} 31.5u {vddd} 31.501u 0 51u 0 51.001u {vddd} 51.5u {vddd} 51.501u 0 71u 0
 + 71.001u {vddd} 71.5u {vddd} 71.501u 0 91u 0 91.001u {vddd} 91.5u {vddd} 91.501u 0 111u 0
 + 111.001u {vddd} 111.5u {vddd} 111.501u 0)
 Rrst rst_src rst 1k
-Vsel sel_src 0 {vddd}
-Rsel sel_src sel 1k
-Vprobe probe_src 0 0
-Rprobe probe_src probe 1k
-Vt3 t3_src 0 {vddd}
-Rt3 t3_src trim3 1k
-Vt2 t2_src 0 0
-Rt2 t2_src trim2 1k
-Vt1 t1_src 0 0
-Rt1 t1_src trim1 1k
-Vt0 t0_src 0 0
-Rt0 t0_src trim0 1k
 
-* DETECTOR AND CHANNEL
-Vanode anode in 0
-Xdet anode detector ileak={ileak}
 Xph1 in photon q=840 t0=2u
 Xph2 in photon q=2352 t0=22u
 Xph3 in photon q=3864 t0=42u
 Xph4 in photon q=5376 t0=62u
 Xph5 in photon q=6888 t0=82u
 Xph6 in photon q=8400 t0=102u
-xdut in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss channel
-Cbus bus 0 1p
-Chit hit 0 10f
-Cpeak peak 0 10f
 
 .control
 op
 let anode_pa = -i(vanode)*1e12
 print anode_pa
-tran 5n 112u 0 20n
+* GLOBAL THRESHOLD
+* The threshold DAC is set 150 e- above the baseline of the operating point, as after a baseline
+* measurement on the chip, so the trim code stays at mid-scale at every corner.
+let vth_cal = v(xdut.sh) + 150*50u
+alter @vth[dc] = $&vth_cal
+tran 5n 112u 0 5n
 
 * HELD VALUES ON THE BUS
 meas tran bus0 find v(bus) at=10u

@@ -9,7 +9,12 @@ Xph1 in photon q=1616 t0=2u
 op
 let anode_pa = -i(vanode)*1e12
 print anode_pa
-tran 5n 14u 0 20n
+* GLOBAL THRESHOLD
+* The threshold DAC is set 150 e- above the baseline of the operating point, as after a baseline
+* measurement on the chip, so the trim code stays at mid-scale at every corner.
+let vth_cal = v(xdut.sh) + 150*50u
+alter @vth[dc] = $&vth_cal
+tran 5n 14u 0 5n
 meas tran csa_step_mv pp v(xdut.out) from=1.5u to=2.5u
 let csa_step_mv = csa_step_mv*1e3
 meas tran stage1_dip_mv pp v(xdut.xshaper.out1) from=1.5u to=4u
