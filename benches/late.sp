@@ -5,6 +5,12 @@ Vrst rst_src 0 pwl(0 0 5u 0 5.001u {vddd} 5.5u {vddd} 5.501u 0)
 Rrst rst_src rst 1k
 Xph1 in photon q=274 t0=2.005m
 
+* TIME STEP
+* A 5 MHz tone on a bench capacitor from 2.004 ms holds the step near 20 ns around the photon,
+* as the stretcher logic needs, without stepping the quiet 2 ms that finely.
+Vpace pace 0 dc 0 sin(0 1 5Meg 2.004m)
+Cpace pace 0 1p
+
 .control
 op
 let anode_pa = -i(vanode)*1e12

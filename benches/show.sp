@@ -15,10 +15,10 @@ print anode_pa
 let vth_cal = v(xdut.sh) + 150*50u
 alter @vth[dc] = $&vth_cal
 tran 5n 14u 0 5n
-meas tran csa_step_mv pp v(xdut.out) from=1.5u to=2.5u
-let csa_step_mv = csa_step_mv*1e3
-meas tran stage1_dip_mv pp v(xdut.xshaper.out1) from=1.5u to=4u
-let stage1_dip_mv = stage1_dip_mv*1e3
+meas tran csa_step pp v(xdut.out) from=1.5u to=2.5u
+meas tran stage1_dip pp v(xdut.xshaper.out1) from=1.5u to=4u
+let csa_step_mv = csa_step*1e3
+let stage1_dip_mv = stage1_dip*1e3
 print csa_step_mv stage1_dip_mv
 set wr_singlescale
 set wr_vecnames

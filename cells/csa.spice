@@ -1,11 +1,11 @@
 .subckt csa in out pz por vdd vss ib
 
 * INPUT AND FOLD
-XM1a fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.44 as=0.87 pd=4.16 ps=8.32 $ 4 x 13 uA, Cgg near Cdet + Cf; each is the stage-1 input device
+XM1a fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.44 as=0.87 pd=4.16 ps=8.32 $ 4 x 13.6 uA at 2.3 uA/sq, gm/ID near 8 in the lvt L 0.5 table, so gm1 is 0.45 mS; each is the stage-1 input device
 XM1b fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.44 as=0.87 pd=4.16 ps=8.32
 XM1c fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.44 as=0.87 pd=4.16 ps=8.32
 XM1d fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.44 as=0.87 pd=4.16 ps=8.32
-XMn1 fold ndf vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=2.9 as=3.48 pd=21.16 ps=27.74 $ 50 uA sink, L 4 keeps its 1/f off the input
+XMn1 fold ndf vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=2.9 as=3.48 pd=21.16 ps=27.74 $ 61 uA at 6 uA/sq, gm/ID near 9 in the nfet L 4 table; 160 um2 for its 1/f
 XMc1 out vcn fold vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fold cascode, 10 uA, low VGS
 
 * OUTPUT LOAD
@@ -14,7 +14,7 @@ XMp2 out vcp pc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 
 * FEEDBACK
 XCf out in sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit cap, 20 fF
-XMf in g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit reset device, weak inversion at pA
+XMf in g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit reset device, gm/ID above 25 at pA
 XMs g g vrep out sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=42.32 ps=55.48 $ VSG near 0 at 2 nA, so VSD(Mf) is about 60 mV at 5 pA
 XMis g nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA into Ms, so VSD(Mf) is near 100 mV at 5 pA; W 0.42 at L 20 is a broken ss bin
 XMpor g por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ power-on: common gate low, Mf fully on

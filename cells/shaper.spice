@@ -9,12 +9,12 @@ XMp1 pc1 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=
 XMp2 out1 vcp pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load cascode
 
 * STAGE 1 FEEDBACK
-XR1 out1 pz vss sky130_fd_pr__res_high_po_0p35 l=1618 $ 1.6 Mohm, sets the CR time constant with C1
+XR1 out1 pz vss sky130_fd_pr__res_high_po_0p35 l=1408 $ 1.4 Mohm with C1, 0.87 us, so the chain peaks at 1 us with the amplifier delays
 XC1 out1 pz sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ 0.62 pF, 0.22 V at full scale
 
 * STAGE 2
-XRin out1 n2 vss sky130_fd_pr__res_high_po_0p35 l=703 $ 700 kohm input resistor
-XR2 n2 sh vss sky130_fd_pr__res_high_po_0p35 l=4018 $ 4 Mohm, gain 5.7
+XRin out1 n2 vss sky130_fd_pr__res_high_po_0p35 l=612 $ 610 kohm input resistor
+XR2 n2 sh vss sky130_fd_pr__res_high_po_0p35 l=3496 $ 3.5 Mohm, gain 5.7, 0.87 us with C2
 XC2 n2 sh sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, 1 us pole with R2
 XMa1 d1 n2 tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ NMOS pair, inputs near 1 V, area for 1/f
 XMa2 d2 vref2 tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
