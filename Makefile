@@ -15,6 +15,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 # What CI runs: build from source, the tests, then the whole sign-off

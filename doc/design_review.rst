@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the plan and working
 concrete cases through it. The table keeps each fault found, its failing case, its severity, the
-fix taken into the design, and the test or run that covers it. Status is that of the schematic
-runs named in ``README.md``.
+fix taken into the design, and the test or run that covers it. Status is that of the whole
+``signoff run signoff/faixel.toml`` on the schematic whose figures ``README.md`` gives.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ runs named in ``README.md``.
      - Input, follower, OTA and comparator pairs, Mf, Mz and Ms are low-VT PMOS. VBL is 0.25 V.
      - ``linearity`` holds 8400 e- on the hold node and the bus and prints both levels; ``chain``
        prints the node levels of the operating point.
-     - runs at tt
+     - 0.15% at tt, 0.42% at ff_hot; ss_cold has no operating point
    * - 2
      - With Mf and Mz sourcing into two different virtual grounds, their ratio moves 3.9% per mV
        of offset, so a 2 mV offset gives 1.2% undershoot at nominal matching.
@@ -32,7 +32,7 @@ runs named in ``README.md``.
        drains. The stage-1 input device is one of the four CSA input devices.
      - ``pz`` at 0, 5 and 20 pA; ``pz_undershoot_spread`` over 16 seeds; ``pz_offset`` with
        2 mV on the stage-1 input device.
-     - runs at tt
+     - 0% at tt and ff_hot, 0% with the 2 mV offset; ss_cold has no operating point
    * - 3
      - A SPICE diode follows temperature (5 pA becomes 480 pA at 60 C) and GMIN adds 1 pA per
        volt, so the leakage rows test the wrong current.
@@ -40,14 +40,14 @@ runs named in ``README.md``.
      - Detector diode with EG = 0 and XTI = 0, GMIN lowered to 1e-15 S, DC anode current
        printed by every bench that uses the detector.
      - row ``detector_current`` (at most 5% from ileak, 1 pA floor) at every corner.
-     - met at tt
+     - met at tt and ff_hot
    * - 4
      - The noise of the fold and load current sources, and of their references, is referred to
        the input through gm1 and was missing from the budget.
      - high
      - Long sources (L = 4 um), a filtered gate on every mirrored source of the CSA and stage 1.
      - ``noise`` prints the share of every device and of each budget group.
-     - runs at tt
+     - fold and load 18% of the noise power at tt, 60 C
    * - 5
      - After a supply ramp the CSA input is held by capacitance alone and takes about 40 ms to
        settle at 0 pA.
@@ -55,7 +55,7 @@ runs named in ``README.md``.
      - por from the bias block pulls the common gate low and puts the baseline holder in a fast
        mode.
      - ``startup`` at 0 pA for 1 us and 100 us ramps prints time_us and ready_us.
-     - runs at tt
+     - time_us met; ready_us not reached in 200 us (pending)
    * - 6
      - The peak detector loop has a pole at Ic/(n UT Chold), so a small pulse is tracked with
        25 degrees or less of phase margin.
@@ -63,40 +63,41 @@ runs named in ``README.md``.
      - A kept-alive charging current in the stretcher.
      - ``stability`` includes the stretcher at its smallest tracking current; ``linearity``
        includes 840 e-.
-     - runs at tt
+     - 70 deg at 4 nA, met at every corner
    * - 7
      - A peak flag from a second comparison against the held value puts two offsets against a
        13.7 mV peak at 274 e-.
      - medium
      - ``peak`` comes from the peak detector's own decision.
      - ``chain`` 274 e- case; own row ``small_pulse`` over 16 seeds.
-     - runs at tt
+     - 9 of 16 seeds held and flagged (pending)
    * - 8
      - A stretcher armed by the level of hit re-arms after a reset inside the time over
        threshold, and a pile-up pulse raises a held value under a valid flag.
      - medium
      - Arming on the rising edge of hit while rst and peak are low.
      - ``chain`` cases and own rows ``reset_inside``, ``reset_after``, ``pileup``.
-     - runs at tt
+     - pile-up and reset after met at tt and ff_hot; reset inside misses at tt (pending)
    * - 9
      - Between a reset and the next photon the hold node floats, and leakage lifts it above a
        small peak within a fraction of a millisecond at 60 C.
      - high
      - The hold node is clamped to VBL whenever the stretcher is neither armed nor holding.
      - ``late``: 274 e- 2 ms after rst at 60 C; own row ``late_photon``.
-     - runs at tt
+     - met at every corner
    * - 10
      - A channel with a large negative offset has hit stuck high at the low trim codes, and a
        search that counts rising edges reads that as no hits.
      - high
      - Trim search judges hit as a level, before and after each pulse, and the code direction
        is fixed (a higher code raises the threshold).
-     - ``trim`` bench; the sequencer and the model are not built yet.
-     - open for the sequencer
+     - ``trim`` bench finds a trip point below the baseline with negative charge; the sequencer
+       and the model are not built yet, and the rule stands in ``signoff/pending``.
+     - not built yet
    * - 11
      - The gate capacitance of the common gate feeds a displacement current through Ms into the
        stage-1 virtual ground, which nothing cancels.
      - medium
      - Ms sits on its own decoupled replica of the input level, outside the signal path.
      - ``pz`` at 20 pA includes the common gate.
-     - runs at tt
+     - 0% at tt and ff_hot

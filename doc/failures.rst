@@ -87,3 +87,70 @@ gives NaN at zero bias and the operating point fails. pfet_01v8 at W 0.42, L 20,
 pfet_01v8_hvt at W 0.42 for L of 8 and more, share the fault.
 
 Fix: the sink is W 0.56. No device of the channel uses those bins.
+
+Peaking time
+------------
+
+The first chain run peaked 1.16 us after the photon at tt and 1.39 us at ss_cold, outside the
+0.75 to 1.3 us window of the function row. The amplifier delays add to the two 1 us time
+constants. Fix: R1, R2 and the stage-2 input resistor are 13% shorter, so the time constants are
+0.87 us and the chain peaks 1.02 us after the photon at tt.
+
+Latch states of the operating point
+-----------------------------------
+
+The operating point leaves the arm and peak latches of the stretcher in either state, and the
+first chain run started with peak high, so the 1616 e- pulse was never armed. Fix: every bench
+with the stretcher pulses rst (or holds it high) before the first photon.
+
+Arm latch on its balance point
+------------------------------
+
+With gear at a 20 ns step, one of six linearity pulses was lost: the arm latch sat at 0.84 V
+after its set pulse, and the held value stayed at VBL. At a 5 ns step every pulse is armed.
+The benches with stretcher logic now step at 5 ns, and the late-photon bench paces its step with
+a tone on a bench capacitor around the photon. Trapezoidal integration at 20 ns had already been
+dropped, because it rang on the logic and faked a 22 mV drop of the hold node.
+
+Stretcher
+---------
+
+- Currents copied from the OTA into a rectifier kept charging after the peak or followed sh down,
+  depending on a few percent of mismatch. Fix: a diode charging device with a kept-alive sink of
+  4 nA, switched off once the charging node collapses, whose collapse is the peak decision.
+- A 1.5 ns arming pulse did not set the latch reliably. Fix: a starved stage on a MIM, 60 ns.
+- The decision node was still high from idle and flagged at arming. Fix: 110 ns of blanking.
+- Drain-voltage effects in L = 2 mirrors gave a 15 mV offset. Fix: nfet L = 8, PMOS L = 4.
+- sh coupled into hold through the pair's well and gate capacitance (4.6 mV). Fix: well on vdd,
+  and the sh-side input reads hold unless armed.
+
+Discriminator
+-------------
+
+- An NMOS-mirror load under the lvt PMOS pair had no headroom at a 0.25 V input. Fix: folded
+  cascode.
+- The first edge came 1.5 us late at 274 e-, because the idle first-stage output collapsed and
+  the trim node had to be recharged. Fix: a low-VT clamp on the first-stage output; the delay is
+  now about 260 ns.
+- A switched hysteresis source kicked sh by 3.7 mV at the hit edge. Fix: the current is steered
+  between the two sides.
+
+Bias
+----
+
+- A CTAT resistor across the core's reference device made a stable half-started state. Dropped.
+- por fell in the middle of a 100 us ramp, at 1.06 to 1.46 V. Fix: a supply detector that holds
+  por until the supply is near its end.
+- The delay and detector devices kicked the core when they switched off, which stretched the
+  start-up time to 8 to 12 us. Fix: they switch at their gates through an equal-area pass gate.
+
+Open failures
+-------------
+
+- The stretcher drops or disturbs its held value when hit falls after a peak in some cases:
+  84.6% droop at ff_hot, and 9 mV on the hold node after a reset inside the time over threshold
+  at tt. The arm and clamp logic reacts to the falling edge of hit; not fixed yet.
+- The channel's operating point converges only by ngspice's transient fallback at ss_cold and on
+  several mismatch seeds. The node sets and the sharper pseudo-resistor bias helped at tt and
+  ff_hot. A start-up pull-up of tens of nA in the bias removed the starved state at ff_hot
+  -20 C but overdrove the core at a stronger setting, and was taken back.

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -26,9 +27,10 @@ def main(source, target):
     table = read_table(source)
     time = table["time"] * 1e6
     figure, axes = plt.subplots(len(STAGES) + 1, 1, sharex=True, figsize=(6, 9))
+    before = int(np.searchsorted(table["time"], 1.9e-6))
     for axis, (name, label) in zip(axes, STAGES):
         values = table[name]
-        axis.plot(time, (values - values[0]) * 1e3, lw=1)
+        axis.plot(time, (values - values[before]) * 1e3, lw=1)
         axis.set_ylabel(f"{label}\nmV", fontsize=7)
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
@@ -37,7 +39,7 @@ def main(source, target):
     axes[-1].set_yticks([])
     axes[-1].legend(fontsize=7, loc="upper right")
     axes[-1].set_xlabel("time (us)", fontsize=8)
-    axes[0].set_title("1616 e- at tt, schematic (change from the operating point)", fontsize=8)
+    axes[0].set_title("1616 e- at 2 us, tt, schematic (change from 1.9 us)", fontsize=8)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
