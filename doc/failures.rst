@@ -151,6 +151,7 @@ Open failures
   84.6% droop at ff_hot, and 9 mV on the hold node after a reset inside the time over threshold
   at tt. The arm and clamp logic reacts to the falling edge of hit; not fixed yet.
 - The channel's operating point converges only by ngspice's transient fallback at ss_cold and on
-  several mismatch seeds. The node sets and the sharper pseudo-resistor bias helped at tt and
-  ff_hot. A start-up pull-up of tens of nA in the bias removed the starved state at ff_hot
-  -20 C but overdrove the core at a stronger setting, and was taken back.
+  several mismatch seeds, and at ff_hot -20 C the bias core settles starved. The node sets and
+  the gate bias of the pseudo-resistors helped at tt and ff_hot. A stronger start-up pull-up in
+  the bias was tried: near 0.5 uA it held the kick on and doubled the power, and near 0.1 uA the
+  ff_hot -20 C point still fell back to a transient operating point, so it was taken back.
