@@ -19,7 +19,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 LOOPS = HERE / "stability"
 sys.path.insert(0, str(HERE))
-from waves import MeasureError  # noqa: E402
+from waves import MeasureError, read_rows  # noqa: E402
 
 SWEEP = "dec 20 1m 1G"
 
@@ -140,17 +140,10 @@ def phase_margin(frequency, gain):
 
 def read_ac(path):
     """frequency and named complex columns of a wrdata file of AC vectors."""
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: no AC data")
     # wrdata names the scale once and every complex vector twice, for its real and imaginary columns
-    names = lines[0]
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable row ({error})") from None
+    names, rows = read_rows(path)
     pairs = names[1::2], names[2::2]
-    if rows.ndim != 2 or rows.shape[1] != len(names) or len(names) % 2 == 0 or pairs[0] != pairs[1]:
+    if rows.shape[1] != len(names) or len(names) % 2 == 0 or pairs[0] != pairs[1]:
         raise MeasureError(f"{path}: columns {names} are not a scale and real, imaginary pairs")
     columns = {"frequency": rows[:, 0]}
     for index, name in enumerate(pairs[0]):

@@ -13,19 +13,26 @@ class MeasureError(Exception):
     """A waveform or table that cannot give the figure asked for."""
 
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+def read_rows(path):
+    """The header words and the numeric rows of a wrdata file written with wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows")
-    names = lines[0]
     try:
         rows = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable row ({error})") from None
+    if rows.ndim != 2:
+        raise MeasureError(f"{path}: rows of unequal length")
+    return lines[0], rows
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    names, rows = read_rows(path)
     if rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: {rows.shape[1]} columns under {len(names)} names, or a value that is not finite")
     if np.any(np.diff(rows[:, 0]) < 0):

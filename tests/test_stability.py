@@ -126,3 +126,14 @@ def test_a_phase_that_starts_a_turn_away_gives_the_same_margin():
     for turns in (1, -1):
         shifted, _ = stability.phase_margin(frequency, gain * np.exp(1j * (2 * math.pi * turns + 1e-9)))
         assert shifted == pytest.approx(plain, abs=0.01)
+
+
+def test_an_ac_table_that_is_not_in_pairs_fails(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("frequency v(a) v(a)\n1 0.5 0.1\n10 0.25 0.2\n")
+    assert stability.read_ac(good)["v(a)"][1] == pytest.approx(0.25 + 0.2j)
+    for text in ("frequency v(a) v(b)\n1 0.5 0.1\n10 0.25 0.2\n", "frequency v(a) v(a)\n1 0.5\n10 0.25\n", ""):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(MeasureError):
+            stability.read_ac(bad)
