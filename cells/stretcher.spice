@@ -46,12 +46,15 @@ XCh hold vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
 Cwhold hold vss 10f $ wire load estimate
 
 * EDGE DETECTOR
-* A starved stage on a small MIM sets the arming pulse to about 60 ns.
+* A starved stage on a small MIM sets the arming pulse to about 60 ns. It is starved on both
+* edges, so on a slow falling edge of hit the delayed copy rises only once hit is low, and the
+* set gate cannot glitch and arm the stretcher.
 XMe1p h1 hit vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMe1n h1 hit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMe2p h2s h1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two L 8 in series, about 1 uA
 XMe2q h2 h1 h2s vddd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMe2n h2 h1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMe2n h2 h1 h2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starved on the falling edge too
+XMe2m h2n h1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCe h2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF
 XMe3p hdb h2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMe3n hdb h2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
