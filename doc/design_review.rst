@@ -23,7 +23,7 @@ fix taken into the design, and the test or run that covers it. Status is that of
      - Input, follower, OTA and comparator pairs, Mf, Mz and Ms are low-VT PMOS. VBL is 0.25 V.
      - ``linearity`` holds 8400 e- on the hold node and the bus and prints both levels; ``chain``
        prints the node levels of the operating point.
-     - 0.15% at tt, 0.42% at ff_hot; ss_cold has no operating point
+     - 0.15% at tt, 0.42% at ff_hot; the ss_cold run ends in an ngspice error
    * - 2
      - With Mf and Mz sourcing into two different virtual grounds, their ratio moves 3.9% per mV
        of offset, so a 2 mV offset gives 1.2% undershoot at nominal matching.
@@ -32,7 +32,7 @@ fix taken into the design, and the test or run that covers it. Status is that of
        drains. The stage-1 input device is one of the four CSA input devices.
      - ``pz`` at 0, 5 and 20 pA; ``pz_undershoot_spread`` over 16 seeds; ``pz_offset`` with
        2 mV on the stage-1 input device.
-     - 0% at tt and ff_hot, 0% with the 2 mV offset; ss_cold has no operating point
+     - 0% at tt and ff_hot, 0% with the 2 mV offset; ss_cold at 20 pA has no operating point
    * - 3
      - A SPICE diode follows temperature (5 pA becomes 480 pA at 60 C) and GMIN adds 1 pA per
        volt, so the leakage rows test the wrong current.
@@ -40,7 +40,7 @@ fix taken into the design, and the test or run that covers it. Status is that of
      - Detector diode with EG = 0 and XTI = 0, GMIN lowered to 1e-15 S, DC anode current
        printed by every bench that uses the detector.
      - row ``detector_current`` (at most 5% from ileak, 1 pA floor) at every corner.
-     - met at tt and ff_hot
+     - met at tt and ff_hot, and at ss_cold for 0 and 5 pA
    * - 4
      - The noise of the fold and load current sources, and of their references, is referred to
        the input through gm1 and was missing from the budget.
@@ -70,14 +70,14 @@ fix taken into the design, and the test or run that covers it. Status is that of
      - medium
      - ``peak`` comes from the peak detector's own decision.
      - ``chain`` 274 e- case; own row ``small_pulse`` over 16 seeds.
-     - 9 of 16 seeds held and flagged (pending)
+     - 6 of 16 seeds held and flagged (pending)
    * - 8
      - A stretcher armed by the level of hit re-arms after a reset inside the time over
        threshold, and a pile-up pulse raises a held value under a valid flag.
      - medium
      - Arming on the rising edge of hit while rst and peak are low.
      - ``chain`` cases and own rows ``reset_inside``, ``reset_after``, ``pileup``.
-     - pile-up and reset after met at tt and ff_hot; reset inside misses at tt (pending)
+     - met at tt and ff_hot; ss_cold has no operating point (pending)
    * - 9
      - Between a reset and the next photon the hold node floats, and leakage lifts it above a
        small peak within a fraction of a millisecond at 60 C.

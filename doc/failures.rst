@@ -144,14 +144,24 @@ Bias
 - The delay and detector devices kicked the core when they switched off, which stretched the
   start-up time to 8 to 12 us. Fix: they switch at their gates through an equal-area pass gate.
 
+Arming on the falling edge of hit
+---------------------------------
+
+The stretcher armed itself when hit fell after a reset inside the time over threshold (hold left
+VBL by 9 mV at tt), and at ff_hot it lost a held full-scale value (84.6% droop). The edge
+detector was starved only on the rising edge, so on the slow falling edge of hit its delayed copy
+rose while the set gate still saw hit above the NMOS threshold, and setb glitched low.
+
+Fix: the delay stage is starved on both edges. The droop at ff_hot is then 0.0005% and the reset
+case passes at tt.
+
 Open failures
 -------------
 
-- The stretcher drops or disturbs its held value when hit falls after a peak in some cases:
-  84.6% droop at ff_hot, and 9 mV on the hold node after a reset inside the time over threshold
-  at tt. The arm and clamp logic reacts to the falling edge of hit; not fixed yet.
-- The channel's operating point converges only by ngspice's transient fallback at ss_cold and on
-  several mismatch seeds, and at ff_hot -20 C the bias core settles starved. The node sets and
-  the gate bias of the pseudo-resistors helped at tt and ff_hot. A stronger start-up pull-up in
-  the bias was tried: near 0.5 uA it held the kick on and doubled the power, and near 0.1 uA the
-  ff_hot -20 C point still fell back to a transient operating point, so it was taken back.
+- The channel's operating point converges only by ngspice's transient fallback at ss_cold on
+  some benches and on several mismatch seeds, and at ff_hot -20 C the bias core settles starved.
+  The node sets, with corner-aware guesses for the filtered gates, and the gate bias of the
+  pseudo-resistors helped at tt, at ff_hot and for the ss_cold noise runs. A stronger start-up
+  pull-up in the bias was tried: near 0.5 uA it held the kick on and doubled the power, and near
+  0.1 uA the ff_hot -20 C point still fell back to a transient operating point, so it was taken
+  back.

@@ -51,12 +51,12 @@ listed with their reasons in `signoff/pending`, which CI prints.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, function: 1616 e- shaped, discriminated, held and flagged | 1 | 1 (peak 77.1 mV at 1.02 us, held within 0.02%) | no operating point | 1 (82.9 mV at 0.83 us) | met at tt and ff_hot |
-| enc (e- rms, 40 fF, 5 pA, at -20 C and 60 C) | at most 30 | 21.4 and 24.2 | no operating point, and 24.6 | 39.1 and 28.5 | open |
-| pz_undershoot (% of peak, 8400 e-, 0 to 20 pA) | at most 1 | 0, 0, 0 | no operating point | 0, 0, 0 | open at ss_cold |
-| linearity (% of full scale, 840 to 8400 e-) | at most 1 | 0.148 | ngspice error | 0.419 | open at ss_cold |
-| droop (% of full scale over 20 us, 60 C) | at most 0.5 | 0.0005 | 0.0004 | 84.6 | open at ff_hot |
-| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 13.4 on 15 seeds | 11.5 on 6 seeds | 11.7 on 14 seeds | open, seeds without a value |
-| threshold_spread_untrimmed (e- rms, reported) | none | 95.8 on 15 seeds | | | reported |
+| enc (e- rms, 40 fF, 5 pA, at -20 C and 60 C) | at most 30 | 21.4 and 24.2 | 22.2 and 24.6 | 21.0 and 28.5 | met |
+| pz_undershoot (% of peak, 8400 e-, 0, 5 and 20 pA) | at most 1 | 0, 0, 0 | 0, 0, no operating point | 0, 0, 0 | open at ss_cold 20 pA |
+| linearity (% of full scale, 840 to 8400 e-) | at most 1 | 0.147 | ngspice error | 0.420 | open at ss_cold |
+| droop (% of full scale over 20 us, 60 C) | at most 0.5 | 0.0005 | 0.0004 | 0.0005 | met |
+| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 13.7 on 13 seeds | 8.9 on 8 seeds | 11.2 on 11 seeds | open, seeds without a value |
+| threshold_spread_untrimmed (e- rms, reported) | none | 96.3 on 13 seeds | | | reported |
 | power (uW) | at most 300 | 264.6 | | | met |
 | stability (smallest phase margin, deg) | at least 45 | 54.2 | 56.5 | 54.4 | met |
 | startup (us after the ramp, 1 us and 100 us ramps) | at most 20 | 3.3 and 0 | 5.6 and 0 | 2.3 and 0 | met |
@@ -66,12 +66,12 @@ The project's own rows, from the design review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| small_pulse (274 e- over 16 seeds at tt) | 1 on every seed | 9 of 16 | | | open |
-| reset_inside | 1 | 0 | no operating point | 1 | open |
+| small_pulse (274 e- over 16 seeds at tt) | 1 on every seed | 6 of 16 | | | open |
+| reset_inside | 1 | 1 | no operating point | 1 | open at ss_cold |
 | reset_after | 1 | 1 | no operating point | 1 | open at ss_cold |
 | pileup | 1 | 1 | no operating point | 1 | open at ss_cold |
 | late_photon (274 e- 2 ms after rst, 60 C) | 1 | 1 | 1 | 1 | met |
-| detector_current (% from ileak) | at most 5 | 0.12 at most | no operating point | 0.14 at most | open at ss_cold |
+| detector_current (% from ileak) | at most 5 | 0.12 at most | 0.09, 0.02, no operating point | 0.14 at most | open at ss_cold 20 pA |
 | pz_offset (% of peak, 2 mV offset at 20 pA, reported) | none | 0 | | | reported |
 
 The phase margins per loop at tt are 147 deg (CSA), 148 deg (stage 1), 54 deg (stage 2),
