@@ -37,7 +37,9 @@ def anode_error(log_text, leakage):
 
 
 def leakage_setting():
-    text = os.environ.get("SIGNOFF_ILEAK", "5p")
+    text = os.environ.get("SIGNOFF_ILEAK")
+    if text is None:
+        raise MeasureError("SIGNOFF_ILEAK is not set, so the anode current has nothing to be held to")
     match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([pnuf]?)\s*", text)
     if not match:
         raise MeasureError(f"unreadable leakage {text!r}")

@@ -1,48 +1,56 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was brought up at tt, with its cause and the fix
-that is now in the cells or benches.
+Each entry is a failure met while the first cut was brought up, with its cause and the fix that
+is now in the cells or benches. Every figure is from the schematic. The run is named in each
+entry: a scratch ngspice deck of the blocks named (at tt unless a corner is given), or a bench
+of ``signoff sim signoff/faixel.toml`` or of the whole ``signoff run``.
 
 Reference noise through the current mirrors
 -------------------------------------------
 
-The first noise run gave 142 e- rms at 60 C. Most of it came from the bias block and the 1 uA
+A scratch .noise deck of bias, csa and shaper at tt and 60 C first gave 142 e- rms. Most of it came from the bias block and the 1 uA
 diodes of the CSA and stage 1, because the fold sink mirrors its reference 50 times and the load
 10 times, and the noise current of the reference is multiplied with it.
 
 Fix: the gates of the fold sink and load source of the CSA and of stage 1 sit behind a
 low-VT transistor at VGS = 0 (near 1 GOhm) and a 5 pF MIM capacitor. por bypasses the filter
-while the bias settles. The same noise run then gave 24 e- rms.
+while the bias settles. The same deck then gave 24 e- rms.
 
 Gate leakage on the filtered gates
 ----------------------------------
 
-With a thin-oxide transistor as the filter capacitor, and a long transistor as the resistor, the
-filtered gate settled 100 mV below its diode. The tunnelling current of the capacitor's own gate
+In a scratch deck of csa and shaper at tt, with a thin-oxide transistor as the filter capacitor
+and a long transistor as the resistor, the filtered gate settled 100 mV below its diode. The tunnelling current of the capacitor's own gate
 and of the 160 um2 sink gate was larger than the pseudo-resistor could pass.
 
-Fix: MIM capacitors, and a wider, shorter low-VT pseudo-resistor. The offset is now about 6 mV.
+Fix: MIM capacitors, and a wider, shorter low-VT pseudo-resistor, which left about 6 mV. At
+ss_cold (``signoff sim ... power --corner ss_cold``) that resistor still left 33 mV, because a
+transistor at VGS = 0 passes only fA when cold. The pseudo-resistor is now a long low-VT NMOS
+with its gate on the cascode bias, about 0.3 V up, and the filtered gates sit within 2 mV of
+their diodes within 3 mV at all three corners in the same bench.
 
 Input device of stage 1 against the CSA input device
 ----------------------------------------------------
 
-The pole-zero node sat 25 mV above the CSA input although both devices ran at the same current
-density. The kit's model gives a device of w=12 nf=8 another threshold than one of w=3 nf=2,
+In a scratch deck of csa, shaper and bias at tt the pole-zero node sat 25 mV above the CSA
+input although both devices ran at the same current density. The kit's model gives a device of w=12 nf=8 another threshold than one of w=3 nf=2,
 although the fingers are equal.
 
-Fix: M1 is four separate instances of exactly the stage-1 input device. The offset is now 5 mV.
+Fix: M1 is four separate instances of exactly the stage-1 input device. The same deck gives 5 mV.
 
 Baseline holder offset
 ----------------------
 
-The shaped baseline sat 24 mV above VBL. Two causes: the off switches of the fast mode on the
+In a scratch deck of csa and shaper at tt the shaped baseline sat 24 mV above VBL. Two causes: the off switches of the fast mode on the
 stage-2 reference node leaked more than the 25 pA output current of the holder, and the 1:40
 output mirrors had different lengths, so DIBL skewed the ratio at pA.
 
 Fix: the fast mode switches only the tail current, the output mirrors divide by width at equal
-length, and the PMOS return mirror is 8 um long. The offset is now about 6 mV, which the trim
-takes out.
+length, and the PMOS return mirror is long. The same deck gave about 6 mV. With the
+1:40 mirrors in small devices, 16 seeds of ``signoff sim ... pz --corner tt`` spread the
+baseline from -0.4 to +25 mV; with the pair at 8/4 and the mirrors at L = 16 it spreads from
+252 to 262 mV, about 5 mV above VBL on average.
 
 Common-gate current into the virtual ground
 -------------------------------------------
@@ -57,7 +65,7 @@ Operating point of the whole channel
 ------------------------------------
 
 In ngspice's HSPICE-compatible mode, the operating point of the channel did not converge on some
-mismatch seeds, and the transient fallback left the baseline holder and the pole-zero network
+mismatch seeds of ``signoff sim ... pz --corner tt``, and the transient fallback left the baseline holder and the pole-zero network
 unsettled (sh at 2 mV). The filtered gates hang on an off transistor, which Newton cannot find
 from zero.
 
@@ -68,7 +76,8 @@ seed is reported as not measured instead of as a figure.
 por held high by mismatch
 -------------------------
 
-On 4 of 16 mismatch seeds at tt the whole channel sat with por high, so the common gate was
+On 4 of 16 mismatch seeds of ``signoff sim ... pz --corner tt`` the whole channel sat with por
+high, so the common gate was
 pulled low and the CSA had no reset pole. The supply detector of the bias block compared a
 branch current capped at 1.25 times its threshold, so its margin at full supply was only 25%,
 and the mirror mismatch of its small devices ate it. The operating point then hung with the
@@ -76,12 +85,12 @@ delay node half way, where the two currents balance.
 
 Fix: the branch is capped at twice the threshold (eight sink units) and RL is shorter
 (l = 800), so the threshold lies near 1.3 V and the margin at 1.7 V is about 40%. All 16 seeds
-of a bias-only run now release por.
+of a scratch bias-only deck at tt now release por.
 
 Broken model bin at ss
 ----------------------
 
-The start-up bench failed at ss_cold because the nA sink of the common gate (nfet_01v8,
+``signoff sim ... startup --corner ss_cold`` failed because the nA sink of the common gate (nfet_01v8,
 W 0.42, L 20) falls in a bin whose ss model has a negative Pclm. With model checks off, ngspice
 gives NaN at zero bias and the operating point fails. pfet_01v8 at W 0.42, L 20, and
 pfet_01v8_hvt at W 0.42 for L of 8 and more, share the fault.
@@ -91,22 +100,23 @@ Fix: the sink is W 0.56. No device of the channel uses those bins.
 Peaking time
 ------------
 
-The first chain run peaked 1.16 us after the photon at tt and 1.39 us at ss_cold, outside the
+The whole ``signoff run`` before this fix peaked 1.16 us after the photon at tt and 1.39 us at
+ss_cold, outside the
 0.75 to 1.3 us window of the function row. The amplifier delays add to the two 1 us time
 constants. Fix: R1, R2 and the stage-2 input resistor are 13% shorter, so the time constants are
-0.87 us and the chain peaks 1.02 us after the photon at tt.
+0.87 us, and the last whole run peaks 1.02 us after the photon at tt.
 
 Latch states of the operating point
 -----------------------------------
 
 The operating point leaves the arm and peak latches of the stretcher in either state, and the
-first chain run started with peak high, so the 1616 e- pulse was never armed. Fix: every bench
+first ``signoff sim ... chain --corner tt`` started with peak high, so the 1616 e- pulse was never armed. Fix: every bench
 with the stretcher pulses rst (or holds it high) before the first photon.
 
 Arm latch on its balance point
 ------------------------------
 
-With gear at a 20 ns step, one of six linearity pulses was lost: the arm latch sat at 0.84 V
+In ``signoff sim ... linearity --corner tt`` with gear at a 20 ns step, one of six pulses was lost: the arm latch sat at 0.84 V
 after its set pulse, and the held value stayed at VBL. At a 5 ns step every pulse is armed.
 The benches with stretcher logic now step at 5 ns, and the late-photon bench paces its step with
 a tone on a bench capacitor around the photon. Trapezoidal integration at 20 ns had already been
@@ -114,6 +124,8 @@ dropped, because it rang on the logic and faked a 22 mV drop of the hold node.
 
 Stretcher
 ---------
+
+Met in scratch decks of the stretcher and buffer at tt, fed with an ideal CR-RC pulse.
 
 - Currents copied from the OTA into a rectifier kept charging after the peak or followed sh down,
   depending on a few percent of mismatch. Fix: a diode charging device with a kept-alive sink of
@@ -127,6 +139,8 @@ Stretcher
 Discriminator
 -------------
 
+Met in scratch decks of disc and tdac at tt, fed with a CR-RC pulse through 10 kOhm.
+
 - An NMOS-mirror load under the lvt PMOS pair had no headroom at a 0.25 V input. Fix: folded
   cascode.
 - The first edge came 1.5 us late at 274 e-, because the idle first-stage output collapsed and
@@ -138,6 +152,8 @@ Discriminator
 Bias
 ----
 
+Met in scratch decks of the bias block and in ``signoff sim ... startup``.
+
 - A CTAT resistor across the core's reference device made a stable half-started state. Dropped.
 - por fell in the middle of a 100 us ramp, at 1.06 to 1.46 V. Fix: a supply detector that holds
   por until the supply is near its end.
@@ -147,13 +163,14 @@ Bias
 Arming on the falling edge of hit
 ---------------------------------
 
-The stretcher armed itself when hit fell after a reset inside the time over threshold (hold left
-VBL by 9 mV at tt), and at ff_hot it lost a held full-scale value (84.6% droop). The edge
+In the whole ``signoff run`` before this fix the stretcher armed itself when hit fell after a
+reset inside the time over threshold (hold left VBL by 9 mV at tt), and at ff_hot it lost a held
+full-scale value (84.6% droop). The edge
 detector was starved only on the rising edge, so on the slow falling edge of hit its delayed copy
 rose while the set gate still saw hit above the NMOS threshold, and setb glitched low.
 
-Fix: the delay stage is starved on both edges. The droop at ff_hot is then 0.0005% and the reset
-case passes at tt.
+Fix: the delay stage is starved on both edges. In the last whole run the droop at ff_hot is
+0.0005% and the reset case passes at tt.
 
 Open failures
 -------------

@@ -62,3 +62,9 @@ def test_leakage_setting_reads_units(monkeypatch):
     monkeypatch.setenv("SIGNOFF_ILEAK", "five")
     with pytest.raises(MeasureError):
         pz.leakage_setting()
+
+
+def test_leakage_setting_without_the_parameter_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_ILEAK", raising=False)
+    with pytest.raises(MeasureError):
+        pz.leakage_setting()
