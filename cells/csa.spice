@@ -15,8 +15,8 @@ XMp2 out vcp pc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * FEEDBACK
 XCf out in sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit cap, 20 fF
 XMf in g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit reset device, gm/ID above 25 at pA
-XMs g g vrep out sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=42.32 ps=55.48 $ VSG near 0 at 2 nA, so VSD(Mf) is about 60 mV at 5 pA
-XMis g nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA into Ms, so VSD(Mf) is near 100 mV at 5 pA; W 0.42 at L 20 is a broken ss bin
+XMs g g vrep out sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=42.32 ps=55.48 $ VSG near 0 at 2 nA, so VSD(Mf) is about 50 mV at 5 pA at tt
+XMis g nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA into Ms; W 0.42 at L 20 is a broken ss bin
 XMpor g por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ power-on: common gate low, Mf fully on
 
 * POLE-ZERO REPLICA
@@ -237,16 +237,17 @@ XMnr vrep nd vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.46 as=0.46 pd=3.78 p
 XMnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 1/50 of Mn1
 XMnb vbp nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
 XMcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fold cascode gate
-XMnw nw nw vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=6.96 pd=42.32 ps=55.48 $ weak inversion reference, 1/1900 of it in MIs
+XMnw nw nw vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=6.96 pd=42.32 ps=55.48 $ weak inversion reference, 1/1400 of it in MIs
 XMcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load cascode gate
 XCcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 pF, quiets the cascode gates
 XCcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMcpn vcp nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * GATE FILTERS OF THE FOLD AND LOAD SOURCES
-* The mirrors multiply the reference's noise by 50 and 10, so their gates sit behind an off
-* transistor (tens of GOhm) and a MOS capacitor. por bypasses the filters while the bias settles.
-XMfn ndf vcn nd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate 0.3 V up on vcn, 0.1 to 10 GOhm over the corners
+* The mirrors multiply the reference's noise by 50 and 10, so their gates sit behind a long
+* low-VT transistor with its gate on the cascode bias and a 5 pF MIM capacitor.
+* por bypasses the filters while the bias settles.
+XMfn ndf vcn nd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate about 0.3 V up on vcn, so it conducts at every corner
 XMbn ndf por nd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass under por
 XCfn ndf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, MIM because a MOS gate leaks more than the filter passes
 XMfp vbpf vcn vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the same on the load gate

@@ -15,7 +15,7 @@ XC1 out1 pz sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ 0.62 pF, 0.22 V at full s
 * STAGE 2
 XRin out1 n2 vss sky130_fd_pr__res_high_po_0p35 l=612 $ 610 kohm input resistor
 XR2 n2 sh vss sky130_fd_pr__res_high_po_0p35 l=3496 $ 3.5 Mohm, gain 5.7, 0.87 us with C2
-XC2 n2 sh sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, 1 us pole with R2
+XC2 n2 sh sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, the RC pole with R2
 XMa1 d1 n2 tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ NMOS pair, inputs near 1 V, area for 1/f
 XMa2 d2 vref2 tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMt2 tail2 nd vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=4 ad=1.39 as=1.39 pd=10.58 ps=10.58 $ 6 uA tail
@@ -26,7 +26,7 @@ XMos sh nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=9.16 
 XCc d2 sh sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF Miller, C2 makes feedback near unity at HF
 
 * BASELINE HOLDER
-* The output current is a fortieth of the pair's, so the loop time constant is about 2.5 ms on 10 pF.
+* The output current is a fortieth of the pair's, so the loop time constant is about 2 ms on 10 pF.
 XMb1 na sh tb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ weak inversion pair, area for offset
 XMb2 nb vbl tb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMbt tb vbw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 nA tail
@@ -70,8 +70,8 @@ XMbwn vbw nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 p
 
 * GATE FILTERS OF THE STAGE-1 SOURCES
 * As in the CSA: the mirrored reference noise would reach the virtual ground, so the gates
-* sit behind an off transistor and a MOS capacitor, bypassed under por.
-XMfn ndf vcn nd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate 0.3 V up on vcn, 0.1 to 10 GOhm over the corners
+* sit behind a long low-VT transistor and a 5 pF MIM capacitor, bypassed under por.
+XMfn ndf vcn nd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate about 0.3 V up on vcn, so it conducts at every corner
 XMbn ndf por nd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCfn ndf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, MIM because a MOS gate leaks more than the filter passes
 XMfp vbpf vcn vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the same on the load gate
