@@ -10,14 +10,13 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
-from waves import MeasureError  # noqa: E402
+from waves import MeasureError, column, edges, peak, read_table, value_at  # noqa: E402
 
 ELECTRON = 1.602177e-19
 PULSE_WIDTH = 10e-9         # as in the photon subcircuit of detector.spice
 GAIN = 50e-6                # V per electron above VBL
 TARGET = 150.0              # electrons
 VBL = 0.25
-VTH = VBL + TARGET * GAIN
 ILEAK = "5p"
 MID_CODE = 8
 CODES = range(16)
@@ -32,6 +31,11 @@ RELEASE_LIMIT = 400e-6
 SETTLED = 20e-6             # after the release of por
 CEILING = 1500.0            # electrons either side of zero
 SOURCE = "@i.xph.iph[pulse]"
+RESET_END = 0.5e-6          # rst is high at the operating point, so both latches start cleared
+SMALL_CHARGE = 274.0        # electrons, 1 keV
+SMALL_END = 12e-6           # the 274 e- run, long enough for the flag and a settled hold
+SMALL_STEP = "5n"           # the stretcher logic needs a fine step
+MISMATCH = re.compile(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$")
 
 
 # SEARCH
@@ -109,9 +113,9 @@ def neighbour(trips, code, target=TARGET):
     return towards if towards in CODES else None
 
 
-def search(trip_at, target=TARGET):
+def search(trip_at, target=TARGET, start=MID_CODE):
     """Trip points by code, chosen from the measured ones. trip_at(code, guess) measures one."""
-    trips = {MID_CODE: trip_at(MID_CODE, target)}
+    trips = {start: trip_at(start, target)}
     while (code := predict(trips, target)) not in trips:
         trips[code] = trip_at(code, trips[closest(trips, target)] + slope(trips) * (code - closest(trips, target)))
     best = closest(trips, target)
@@ -220,8 +224,51 @@ def check_pulse(charge, rise):
         raise MeasureError(f"{charge:g} e- gave {rise * 1e3:.3g} mV of shaped pulse, {ratio:.2f} of the nominal gain")
 
 
+# GLOBAL THRESHOLD
+def threshold_level(baseline, target=TARGET):
+    """The global vth, set target electrons above the nominal channel's shaped baseline."""
+    return baseline + target * GAIN
+
+
+def nominal_header(text):
+    """The sample's header with mismatch switched off, for the nominal channel of the same corner."""
+    found = MISMATCH.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"the header sets MC_MM_SWITCH {len(found)} times, not once")
+    return MISMATCH.sub(".param MC_MM_SWITCH=0", text)
+
+
+def first_quiet(idle_high, start=MID_CODE):
+    """The lowest code from start up whose threshold lies above the baseline, so hit is low at rest."""
+    for code in range(start, CODES[-1] + 1):
+        if not idle_high(code):
+            return code
+    raise MeasureError(f"hit is high at rest at every code from {start} up")
+
+
+# SMALL PULSE
+def small_pulse(table, injection=INJECTION):
+    """A 274 e- photon at the chosen code: one hit, one flag, and the held value within 20% of the shaped peak."""
+    time_axis = column(table, "time")
+    sh, hold = column(table, "v(xdut.sh)"), column(table, "v(xdut.hold)")
+    hit, flag = column(table, "v(hit)"), column(table, "v(peak)")
+    level = 0.5 * float(column(table, "v(vddd)").max())
+    if level < 0.5:
+        raise MeasureError("vddd never reaches a logic level")
+    baseline = value_at(time_axis, sh, injection - 0.1e-6)
+    top, _ = peak(time_axis, sh, injection, injection + 4e-6)
+    amplitude = top - baseline
+    if amplitude <= 0:
+        raise MeasureError("the shaped signal never rises above its baseline")
+    hits = edges(time_axis, hit, level, injection - 0.5e-6, time_axis[-1])
+    flags = edges(time_axis, flag, level, injection - 0.5e-6, time_axis[-1])
+    held_error = value_at(time_axis, hold, time_axis[-1] - 0.1e-6) - baseline - amplitude
+    held = len(hits) == 1 and len(flags) == 1 and abs(held_error) <= 0.2 * amplitude
+    return {"small_ok": int(held), "small_peak_mv": amplitude * 1e3, "small_held_error_mv": held_error * 1e3}
+
+
 # DECKS AND SESSION
-def deck(title, header, netlist, vddd, code, extra=()):
+def deck(title, header, netlist, vddd, code, vth, extra=()):
     bits = []
     for bit in range(4):
         level = vddd if code >> bit & 1 else 0
@@ -241,12 +288,12 @@ def deck(title, header, netlist, vddd, code, extra=()):
         "Vss vss 0 0",
         f"Vbl vbl_src 0 {VBL}",
         "Rbl vbl_src vbl 10k",
-        f"Vth vth_src 0 {VTH}",
+        f"Vth vth_src 0 {vth:.9g}",
         "Rth vth_src vth 10k",
         "",
         "* DIGITAL INPUTS",
         *bits,
-        "Vrst rst_src 0 0",
+        f"Vrst rst_src 0 pwl(0 {vddd} {RESET_END:g} {vddd} {RESET_END + 1e-9:g} 0)",
         "Rrst rst_src rst 10k",
         "Vsel sel_src 0 {vddd}",
         "Rsel sel_src sel 10k",
@@ -316,22 +363,29 @@ class Channel:
     """The channel of one sample, fired with a chosen charge at a chosen code."""
 
     def __init__(self, folder, header, netlist, vddd):
-        self.folder, self.header, self.netlist, self.vddd = folder, header, netlist, vddd
+        self.folder, self.netlist, self.vddd = folder, netlist, vddd
         self.half = vddd / 2
         self.code = MID_CODE
         self.runs = 0
         self.clock = time.monotonic()
         self.log = open(folder / "trim_ngspice.log", "w")
-        self.session = Session(self.settle(), self.log)
-        self.session.run("set num_threads=1", "save v(hit) v(xdut.sh)")
+        nominal = folder / "trim_nominal_header.spice"
+        nominal.write_text(nominal_header(Path(header).read_text()))
+        self.baseline = self.settle(str(nominal), threshold_level(VBL), "trim_nominal")["xdut.sh"]
+        self.vth = threshold_level(self.baseline)
+        nodes = self.settle(header, self.vth, "trim")
+        search_deck = self.folder / "trim_search.sp"
+        search_deck.write_text(deck("trim search", header, self.netlist, self.vddd, self.code, self.vth, nodesets(nodes)))
+        self.session = Session(search_deck, self.log)
+        self.session.run("set num_threads=1", "save v(hit) v(xdut.sh) v(xdut.hold) v(peak) v(vddd)")
 
-    def settle(self):
-        """Nodesets of the search deck, from an operating point in a run of its own.
+    def settle(self, header, vth, stem):
+        """Node voltages of the released channel, from an operating point in a run of its own.
 
         The power-on delay of the bias block is bistable at DC, and ngspice's operating point
         may keep por pending. When it does, a transient runs past the release, and a second
         operating point, seeded with the state at its end, gives the released channel."""
-        session = self.open("trim_op.sp", {})
+        session = self.open(f"{stem}_op.sp", header, vth, {})
         try:
             nodes = operating_point(session.run("op", "print all"))
             pending = nodes.get("xdut.por", self.vddd) > self.half
@@ -340,20 +394,20 @@ class Channel:
         finally:
             session.close()
         if pending:
-            session = self.open("trim_released.sp", state)
+            session = self.open(f"{stem}_released.sp", header, vth, state)
             try:
                 nodes = operating_point(session.run("op", "print all"))
             finally:
                 session.close()
             if nodes.get("xdut.por", self.vddd) > self.half:
                 raise MeasureError("por is pending at the operating point even from a released state")
-        search_deck = self.folder / "trim_search.sp"
-        search_deck.write_text(deck("trim search", self.header, self.netlist, self.vddd, self.code, nodesets(nodes)))
-        return search_deck
+        if "xdut.sh" not in nodes:
+            raise MeasureError("the operating point has no shaped baseline")
+        return nodes
 
-    def open(self, name, guess):
+    def open(self, name, header, vth, guess):
         path = self.folder / name
-        path.write_text(deck(f"trim {path.stem}", self.header, self.netlist, self.vddd, self.code, nodesets(guess)))
+        path.write_text(deck(f"trim {path.stem}", header, self.netlist, self.vddd, self.code, vth, nodesets(guess)))
         session = Session(path, self.log)
         session.run("set num_threads=1")
         return session
@@ -378,12 +432,20 @@ class Channel:
         self.session.run(*(f"alter vtrim{bit} dc = {self.vddd if code >> bit & 1 else 0}" for bit in range(4)))
         self.code = code
 
+    def idle_high(self, code):
+        """Whether hit is high at the operating point at this code, so the threshold lies below the baseline."""
+        self.set_code(code)
+        text = self.session.run("op", "let trim_idle = v(hit)", "print trim_idle")
+        return read_value(text, "trim_idle") > self.half
+
+    def fire(self, charge):
+        self.session.run(f"alter {SOURCE} = [ 0 {charge * ELECTRON / PULSE_WIDTH:.9g} {INJECTION} 1n 1n 9n 1 ]")
+
     def fires(self, charge):
-        amplitude = charge * ELECTRON / PULSE_WIDTH
+        self.fire(charge)
         edge = f"v(hit) > {self.half}" if charge >= 0 else f"v(hit) < {self.half}"
         end = INJECTION + WINDOW
         text = self.session.run(
-            f"alter {SOURCE} = [ 0 {amplitude:.9g} {INJECTION} 1n 1n 9n 1 ]",
             "delete all",
             f"stop when {edge} when time > {QUIET}",
             f"tran {STEP} {end} 0 {STEP}",
@@ -406,6 +468,15 @@ class Channel:
         self.set_code(code)
         span = 100.0 if code == MID_CODE else 30.0
         return trip_point(self.fires, guess, span)
+
+    def small(self, code):
+        """The 274 e- photon at the chosen code, with rst released before it."""
+        self.set_code(code)
+        self.fire(SMALL_CHARGE)
+        table = self.folder / "trim_small.txt"
+        self.session.run("delete all", f"tran {SMALL_STEP} {SMALL_END:g} 0 {SMALL_STEP}", "set wr_singlescale", "set wr_vecnames",
+                         f"wrdata {table.name} v(xdut.sh) v(xdut.hold) v(hit) v(peak) v(vddd)")
+        return small_pulse(read_table(table))
 
     def close(self):
         self.session.close()
@@ -430,9 +501,19 @@ def environment():
 def main():
     started = time.monotonic()
     channel = None
+    untrimmed = None
     try:
         channel = Channel(*environment())
-        trips, code = search(channel.trip)
+        start = first_quiet(channel.idle_high)
+        trips, code = search(channel.trip, start=start)
+        if MID_CODE in trips:
+            untrimmed = trips[MID_CODE]
+        else:
+            try:
+                untrimmed = channel.trip(MID_CODE, -STEP_GUESS * (start - MID_CODE))
+            except MeasureError as error:
+                print(f"untrimmed trip point not found below the baseline: {error}", file=sys.stderr)
+        small = channel.small(code)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
@@ -443,8 +524,12 @@ def main():
         print(f"code {each:2d}: trip point {trips[each]:7.1f} e-", file=sys.stderr)
     print(f"{channel.runs} transients in {time.monotonic() - started:.0f} s", file=sys.stderr)
     print(f"threshold_e = {trips[code]:.4g}")
-    print(f"untrimmed_e = {trips[MID_CODE]:.4g}")
+    if untrimmed is not None:
+        print(f"untrimmed_e = {untrimmed:.4g}")
     print(f"code = {code}")
+    print(f"baseline_mv = {(channel.baseline - VBL) * 1e3:.4g}")
+    for name, value in small.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

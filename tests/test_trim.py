@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -189,11 +190,96 @@ def test_a_pulse_of_the_wrong_size_fails():
 
 # DECK AND COMMAND
 def test_deck_sets_the_code_on_the_trim_inputs():
-    text = trim.deck("trim test", "header.spice", "cells.spice", 1.8, 11)
+    text = trim.deck("trim test", "header.spice", "cells.spice", 1.8, 11, 0.2625)
     assert "Vtrim0 trim0_src 0 1.8" in text and "Vtrim1 trim1_src 0 1.8" in text
     assert "Vtrim2 trim2_src 0 0" in text and "Vtrim3 trim3_src 0 1.8" in text
     assert "Rtrim2 trim2_src trim2 10k" in text
     assert text.startswith("trim test\n") and text.rstrip().endswith(".end")
+
+
+def test_deck_sets_the_threshold_and_starts_in_reset():
+    text = trim.deck("trim test", "header.spice", "cells.spice", 1.7, 8, 0.2631)
+    assert "Vth vth_src 0 0.2631" in text
+    assert "Vrst rst_src 0 pwl(0 1.7 5e-07 1.7 5.01e-07 0)" in text
+
+
+# GLOBAL THRESHOLD
+def test_threshold_sits_150_electrons_above_the_nominal_baseline():
+    assert trim.threshold_level(0.2549) == pytest.approx(0.2549 + 7.5e-3, abs=1e-9)
+    assert trim.threshold_level(0.2480) < trim.threshold_level(0.2549)
+
+
+def test_nominal_header_switches_mismatch_off():
+    header = "* tt sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=3\n"
+    nominal = trim.nominal_header(header)
+    assert ".param MC_MM_SWITCH=0" in nominal and "MC_MM_SWITCH=1" not in nominal
+    assert ".param MC_PR_SWITCH=0" in nominal and ".option seed=3" in nominal
+
+
+def test_nominal_header_refuses_a_header_without_or_with_two_switches():
+    for header in ("* tt\n.param MC_PR_SWITCH=0\n", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=1\n", ""):
+        with pytest.raises(MeasureError):
+            trim.nominal_header(header)
+
+
+def test_search_starts_above_a_threshold_under_the_baseline():
+    assert trim.first_quiet(lambda code: code < 11) == 11
+    assert trim.first_quiet(lambda code: False) == trim.MID_CODE
+    with pytest.raises(MeasureError):
+        trim.first_quiet(lambda code: True)
+
+
+def test_search_from_a_higher_code_still_picks_the_closest():
+    trips, code = trim.search(linear_channel(-60.0, 40.0), start=12)
+    assert code == 13
+    assert abs(trips[code] - trim.TARGET) <= 20.0
+
+
+# SMALL PULSE
+def small_table(amplitude=13.7e-3, held_error=0.0, hits=1, flags=1, vddd=1.8):
+    """A shaped 274 e- pulse on a 0.255 V baseline, with its hits, flags and held value."""
+    time_axis = np.linspace(0, 12e-6, 2401)
+    rise = np.clip((time_axis - trim.INJECTION) / 1e-6, 0, None)
+    sh = 0.255 + amplitude * rise * np.exp(1 - rise)
+    hold = np.where(time_axis > trim.INJECTION + 1e-6, 0.255 + amplitude + held_error, 0.25)
+    hit = np.zeros_like(time_axis)
+    for index in range(hits):
+        start = trim.INJECTION + 0.5e-6 + index * 3e-6
+        hit[(time_axis > start) & (time_axis < start + 1e-6)] = vddd
+    flag = np.where(time_axis > trim.INJECTION + 1.3e-6, vddd if flags else 0.0, 0.0)
+    return {"time": time_axis, "v(xdut.sh)": sh, "v(xdut.hold)": hold, "v(hit)": hit, "v(peak)": flag,
+            "v(vddd)": np.full_like(time_axis, vddd)}
+
+
+def test_small_pulse_held_and_flagged():
+    figures = trim.small_pulse(small_table(held_error=0.8e-3))
+    assert figures["small_ok"] == 1
+    assert figures["small_peak_mv"] == pytest.approx(13.7, abs=0.05)
+    assert figures["small_held_error_mv"] == pytest.approx(0.8, abs=0.05)
+
+
+def test_small_pulse_error_keeps_its_sign():
+    assert trim.small_pulse(small_table(held_error=-2.0e-3))["small_held_error_mv"] == pytest.approx(-2.0, abs=0.05)
+    assert trim.small_pulse(small_table(held_error=2.0e-3))["small_held_error_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_small_pulse_fails_when_held_far_off_or_not_fired():
+    assert trim.small_pulse(small_table(held_error=3.5e-3))["small_ok"] == 0
+    assert trim.small_pulse(small_table(held_error=-13.7e-3))["small_ok"] == 0
+    assert trim.small_pulse(small_table(hits=0))["small_ok"] == 0
+    assert trim.small_pulse(small_table(hits=2))["small_ok"] == 0
+    assert trim.small_pulse(small_table(flags=0))["small_ok"] == 0
+
+
+def test_small_pulse_refuses_a_missing_column_or_no_logic_level():
+    table = small_table()
+    del table["v(peak)"]
+    with pytest.raises(MeasureError):
+        trim.small_pulse(table)
+    with pytest.raises(MeasureError):
+        trim.small_pulse(small_table(vddd=0.2))
+    with pytest.raises(MeasureError):
+        trim.small_pulse(small_table(amplitude=-5e-3))
 
 
 def test_the_command_fails_without_its_environment(tmp_path):
