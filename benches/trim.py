@@ -371,21 +371,22 @@ class Channel:
         self.log = open(folder / "trim_ngspice.log", "w")
         nominal = folder / "trim_nominal_header.spice"
         nominal.write_text(nominal_header(Path(header).read_text()))
-        self.baseline = self.settle(str(nominal), threshold_level(VBL), "trim_nominal")["xdut.sh"]
+        nominal_nodes = self.settle(str(nominal), threshold_level(VBL), "trim_nominal", {})
+        self.baseline = nominal_nodes["xdut.sh"]
         self.vth = threshold_level(self.baseline)
-        nodes = self.settle(header, self.vth, "trim")
+        nodes = self.settle(header, self.vth, "trim", nominal_nodes)
         search_deck = self.folder / "trim_search.sp"
         search_deck.write_text(deck("trim search", header, self.netlist, self.vddd, self.code, self.vth, nodesets(nodes)))
         self.session = Session(search_deck, self.log)
         self.session.run("set num_threads=1", "save v(hit) v(xdut.sh) v(xdut.hold) v(peak) v(vddd)")
 
-    def settle(self, header, vth, stem):
+    def settle(self, header, vth, stem, guess):
         """Node voltages of the released channel, from an operating point in a run of its own.
 
         The power-on delay of the bias block is bistable at DC, and ngspice's operating point
         may keep por pending. When it does, a transient runs past the release, and a second
         operating point, seeded with the state at its end, gives the released channel."""
-        session = self.open(f"{stem}_op.sp", header, vth, {})
+        session = self.open(f"{stem}_op.sp", header, vth, guess)
         try:
             nodes = operating_point(session.run("op", "print all"))
             pending = nodes.get("xdut.por", self.vddd) > self.half
@@ -406,8 +407,10 @@ class Channel:
         return nodes
 
     def open(self, name, header, vth, guess):
+        """A session on a deck seeded with guess, or with the benches' own guesses where there is none."""
         path = self.folder / name
-        path.write_text(deck(f"trim {path.stem}", header, self.netlist, self.vddd, self.code, vth, nodesets(guess)))
+        seeds = nodesets(guess) if guess else [f'.include "{HERE / "nodesets.spice"}"']
+        path.write_text(deck(f"trim {path.stem}", header, self.netlist, self.vddd, self.code, vth, seeds))
         session = Session(path, self.log)
         session.run("set num_threads=1")
         return session
