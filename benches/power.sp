@@ -1,7 +1,8 @@
 power: supply current of the idle channel at the end of a quiet transient
 .param ileak=5p
 .include frontend.spice
-Vrst rst_src 0 0
+* rst is high at the operating point, so the stretcher latches start cleared
+Vrst rst_src 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0)
 Rrst rst_src rst 1k
 
 .control

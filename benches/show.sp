@@ -1,7 +1,7 @@
 show: one 1616 e- photon through every stage, and a reset
 .param ileak=5p
 .include frontend.spice
-Vrst rst_src 0 pwl(0 0 0.5u 0 0.501u {vddd} 1u {vddd} 1.001u 0 10u 0 10.001u {vddd} 10.5u {vddd} 10.501u 0)
+Vrst rst_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 10u 0 10.001u {vddd} 10.5u {vddd} 10.501u 0)
 Rrst rst_src rst 1k
 Xph1 in photon q=1616 t0=2u
 
