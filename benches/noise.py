@@ -16,10 +16,19 @@ GROUPS = {
     "detector": (r"^xdet\b",),
     "m1": (r"^xdut\.xcsa\.xm1[a-d]$",),
     "fold_load": (r"^xdut\.xcsa\.xm(n1|p1|c1|p2)$",),
-    "reset": (r"^xdut\.xcsa\.xm(f|s|z\d+)$",),
+    "reset": (r"^xdut\.xcsa\.xm(f|s|is|r|por|z\d+)$",),
     "r1": (r"^xdut\.xshaper\.xr1$",),
     "stage1": (r"^xdut\.xshaper\.xm(i1|n1|c1|p1|p2)$",),
+    "stage2": (r"^xdut\.xshaper\.x(rin|r2|ma1|ma2|mt2|ml1|ml2|mo|mos)$",),
+    "bias": (
+        r"^xdut\.xbias\.",
+        r"^xdut\.xcsa\.xm(pd|pb|p3|p4|p5|nr|nd|nb|cn|cp|cpn|nw|fn|fp|bn|bp)$",
+        r"^xdut\.xshaper\.xm(pd|p3|p4|nd|cn|pb|nb2|cp|cpn|bw|bwn|fn|bn|fp|bp)$",
+    ),
 }
+
+# Operating point of Mf, printed by the deck
+MF_FIGURES = ("vsd_mf_mv", "mf_pa")
 
 
 def device_noise(text):
@@ -85,11 +94,27 @@ def shares(total, parts):
     return {name: power / total ** 2 * 100 for name, power in grouped.items()}
 
 
+def operating_point(log_text):
+    """VSD and current of Mf from the deck's print lines, each exactly once and a number."""
+    values = {}
+    for name in MF_FIGURES:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log_text)
+        if len(found) != 1:
+            raise MeasureError(f"expected one {name} line in the log, found {len(found)}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{name} is not a number: {found[0]}") from None
+    return values
+
+
 def measure(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError("no run.log in the run folder")
-    converged(log.read_text(errors="replace"))
+    log_text = log.read_text(errors="replace")
+    converged(log_text)
+    operating_point(log_text)
     listing = folder / "noise_parts.txt"
     if not listing.is_file():
         raise MeasureError("no noise listing")

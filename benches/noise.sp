@@ -1,6 +1,9 @@
 noise: ENC at the shaper output with 40 fF and 5 pA, from .noise over the gain of a 1616 e- transient
 .param ileak=5p
 .include frontend.spice
+* The common gate of the standard-VT reset devices sits 0.3 to 0.6 V under the input, far below
+* the shared guess, from which Newton found a wrong state (gate at 0.09 V) at ff_hot -20 C.
+.nodeset v(xdut.xcsa.g)={in_guess - 0.7}
 Vrst rst_src 0 0
 Rrst rst_src rst 1k
 Inoise in 0 dc 0 ac 1
@@ -9,7 +12,9 @@ Xph1 in photon q=1616 t0=2u
 .control
 op
 let anode_pa = -i(vanode)*1e12
-print anode_pa
+let vsd_mf_mv = (v(xdut.out) - v(in))*1e3
+let mf_pa = @m.xdut.xcsa.xmf.msky130_fd_pr__pfet_01v8[id]*1e12
+print anode_pa vsd_mf_mv mf_pa
 * The summary count makes ngspice keep each device's integrated noise.
 noise v(xdut.sh) inoise dec 20 10 100Meg 1000
 setplot noise2

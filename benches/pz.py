@@ -1,14 +1,20 @@
-"""Pole-zero undershoot: the largest dip of sh below its baseline from 3 to 30 us after 8400 e-."""
+"""Pole-zero undershoot: the largest dip of sh below its baseline from 3 to 30 us after 8400 e-.
+
+The signed residue is the largest distance from the baseline from 12 to 30 us, positive below it."""
 
 import os
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waves import MeasureError, column, main, mean, peak, run_folder, window  # noqa: E402
 
 INJECTION = 2e-6
+# The shaped pulse itself is still 0.05% of its peak 12 us after the photon at the slowest corner
+RESIDUE_START = 12e-6
 LEAKAGE_FLOOR = 1e-12       # error of the anode current at 0 pA is taken against 1 pA
 
 
@@ -21,7 +27,15 @@ def undershoot(table):
         raise MeasureError("no shaped pulse above the baseline")
     _, tail = window(time, sh, INJECTION + 3e-6, INJECTION + 30e-6)
     dip = max(baseline - float(tail.min()), 0.0)
-    return {"undershoot_pct": dip / amplitude * 100, "pz_peak_mv": amplitude * 1e3, "baseline_v": baseline}
+    _, late = window(time, sh, INJECTION + RESIDUE_START, INJECTION + 30e-6)
+    deviation = baseline - late
+    residue = float(deviation[np.argmax(np.abs(deviation))])
+    return {
+        "undershoot_pct": dip / amplitude * 100,
+        "residue_pct": residue / amplitude * 100,
+        "pz_peak_mv": amplitude * 1e3,
+        "baseline_v": baseline,
+    }
 
 
 def anode_error(log_text, leakage):

@@ -13,215 +13,215 @@ XMp1 pc vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58
 XMp2 out vcp pc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load cascode
 
 * FEEDBACK
-XCf out in sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit cap, 20 fF
-XMf in g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit reset device, gm/ID above 25 at pA
-XMs g g vrep out sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=42.32 ps=55.48 $ VSG near 0 at 2 nA, so VSD(Mf) is about 50 mV at 5 pA at tt
+XCf in out sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit cap, 20 fF
+XMf in g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68 $ standard VT stays saturated at pA; W/L 0.07, 6.25 times the area of a 0.42 x 6 unit for the Mz match
+XMs g g vrep out sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ wide and short, so its VSG at 2 nA is 140 to 180 mV under Mf's at 5 pA
 XMis g nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA into Ms; W 0.42 at L 20 is a broken ss bin
 XMpor g por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ power-on: common gate low, Mf fully on
 
 * POLE-ZERO REPLICA
-XMz0 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz1 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz2 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz3 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz4 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz5 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz6 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz7 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz8 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz9 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz10 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz11 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz12 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz13 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz14 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz15 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz16 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz17 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz18 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz19 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz20 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz21 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz22 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz23 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz24 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz25 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz26 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz27 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz28 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz29 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz30 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz31 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz32 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz33 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz34 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz35 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz36 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz37 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz38 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz39 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz40 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz41 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz42 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz43 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz44 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz45 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz46 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz47 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz48 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz49 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz50 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz51 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz52 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz53 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz54 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz55 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz56 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz57 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz58 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz59 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz60 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz61 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz62 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz63 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz64 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz65 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz66 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz67 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz68 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz69 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz70 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz71 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz72 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz73 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz74 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz75 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz76 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz77 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz78 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz79 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz80 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz81 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz82 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz83 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz84 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz85 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz86 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz87 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz88 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz89 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz90 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz91 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz92 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz93 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz94 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz95 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz96 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz97 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz98 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMz99 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMz0 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz1 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz2 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz3 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz4 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz5 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz6 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz7 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz8 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz9 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz10 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz11 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz12 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz13 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz14 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz15 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz16 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz17 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz18 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz19 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz20 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz21 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz22 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz23 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz24 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz25 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz26 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz27 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz28 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz29 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz30 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz31 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz32 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz33 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz34 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz35 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz36 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz37 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz38 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz39 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz40 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz41 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz42 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz43 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz44 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz45 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz46 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz47 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz48 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz49 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz50 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz51 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz52 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz53 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz54 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz55 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz56 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz57 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz58 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz59 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz60 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz61 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz62 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz63 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz64 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz65 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz66 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz67 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz68 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz69 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz70 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz71 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz72 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz73 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz74 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz75 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz76 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz77 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz78 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz79 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz80 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz81 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz82 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz83 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz84 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz85 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz86 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz87 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz88 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz89 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz90 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz91 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz92 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz93 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz94 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz95 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz96 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz97 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz98 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
+XMz99 pz g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68
 
 * CPZ ARRAY
-XCpz0 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz1 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz2 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz3 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz4 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz5 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz6 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz7 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz8 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz9 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz10 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz11 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz12 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz13 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz14 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz15 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz16 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz17 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz18 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz19 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz20 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz21 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz22 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz23 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz24 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz25 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz26 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz27 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz28 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz29 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz30 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz31 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz32 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz33 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz34 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz35 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz36 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz37 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz38 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz39 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz40 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz41 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz42 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz43 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz44 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz45 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz46 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz47 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz48 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz49 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz50 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz51 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz52 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz53 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz54 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz55 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz56 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz57 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz58 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz59 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz60 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz61 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz62 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz63 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz64 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz65 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz66 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz67 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz68 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz69 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz70 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz71 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz72 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz73 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz74 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz75 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz76 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz77 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz78 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz79 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz80 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz81 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz82 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz83 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz84 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz85 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz86 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz87 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz88 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz89 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz90 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz91 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz92 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz93 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz94 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz95 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz96 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz97 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz98 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCpz99 out pz sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz0 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz1 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz2 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz3 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz4 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz5 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz6 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz7 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz8 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz9 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz10 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz11 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz12 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz13 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz14 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz15 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz16 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz17 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz18 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz19 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz20 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz21 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz22 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz23 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz24 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz25 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz26 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz27 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz28 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz29 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz30 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz31 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz32 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz33 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz34 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz35 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz36 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz37 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz38 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz39 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz40 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz41 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz42 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz43 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz44 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz45 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz46 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz47 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz48 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz49 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz50 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz51 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz52 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz53 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz54 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz55 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz56 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz57 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz58 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz59 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz60 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz61 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz62 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz63 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz64 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz65 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz66 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz67 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz68 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz69 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz70 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz71 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz72 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz73 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz74 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz75 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz76 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz77 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz78 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz79 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz80 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz81 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz82 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz83 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz84 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz85 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz86 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz87 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz88 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz89 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz90 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz91 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz92 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz93 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz94 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz95 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz96 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz97 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz98 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCpz99 pz out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * REPLICA OF THE INPUT LEVEL
 XMr vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ M1 current density at 2 uA

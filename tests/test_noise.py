@@ -25,6 +25,24 @@ onoise_total_d.xdet.ddet_id = 1.414214e-04
 onoise_total.m.xdut.xbuffer.xm5.msky130_fd_pr__nfet_01v8 = 1.414214e-04
 """
 
+LOG = """Note: True gmin stepping completed
+anode_pa = 5.001100e+00
+vsd_mf_mv = 1.658893e+02
+mf_pa = 4.962386e+00
+"""
+
+# Stage 2, bias and reset devices at 4%, 2% and 1% of a 1 mV total, beside the listing's 8% rest
+GROUPED = """onoise_total = 1.000000e-03
+onoise_total.m.xdut.xcsa.xm1a.msky130_fd_pr__pfet_01v8_lvt = 9.219544e-04
+onoise_total.m.xdut.xshaper.xma1.msky130_fd_pr__nfet_01v8 = 1.414214e-04
+onoise_total_r.xdut.xshaper.xrin.x0.rbody = 1.414214e-04
+onoise_total.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8 = 1.000000e-04
+onoise_total.m.xdut.xcsa.xmcn.msky130_fd_pr__nfet_01v8 = 1.000000e-04
+onoise_total.m.xdut.xcsa.xmf.msky130_fd_pr__pfet_01v8 = 7.071068e-05
+onoise_total.m.xdut.xcsa.xmz37.msky130_fd_pr__pfet_01v8 = 7.071068e-05
+onoise_total.m.xdut.xtdac.xmp1.msky130_fd_pr__pfet_01v8_lvt = 2.828427e-04
+"""
+
 
 def test_device_noise_adds_a_resistors_parts_and_skips_sub_parts():
     total, parts = noise.device_noise(LISTING)
@@ -44,6 +62,16 @@ def test_shares_by_group():
     assert sum(shares.values()) == pytest.approx(100.0, abs=0.01)
 
 
+def test_stage2_bias_and_reset_have_their_own_groups():
+    total, parts = noise.device_noise(GROUPED)
+    shares = noise.shares(total, parts)
+    assert shares["stage2"] == pytest.approx(4.0, abs=0.01)
+    assert shares["bias"] == pytest.approx(2.0, abs=0.01)
+    assert shares["reset"] == pytest.approx(1.0, abs=0.01)
+    assert shares["rest"] == pytest.approx(8.0, abs=0.01)
+    assert shares["m1"] == pytest.approx(85.0, abs=0.01)
+
+
 def test_parts_that_do_not_add_up_fail():
     with pytest.raises(MeasureError):
         noise.device_noise(LISTING.replace("onoise_total = 5.000000e-04", "onoise_total = 1.000000e-03"))
@@ -55,8 +83,24 @@ def test_a_listing_without_total_or_parts_fails(text):
         noise.device_noise(text)
 
 
+def test_operating_point_of_mf():
+    values = noise.operating_point(LOG)
+    assert values["vsd_mf_mv"] == pytest.approx(165.8893)
+    assert values["mf_pa"] == pytest.approx(4.962386)
+
+
+@pytest.mark.parametrize("log", [
+    "anode_pa = 5\n",
+    LOG.replace("mf_pa = 4.962386e+00", "mf_pa = nan?"),
+    LOG + "vsd_mf_mv = 1.2e+02\n",
+])
+def test_a_log_without_one_readable_mf_line_each_fails(log):
+    with pytest.raises(MeasureError):
+        noise.operating_point(log)
+
+
 def test_enc_is_noise_over_gain(tmp_path):
-    (tmp_path / "run.log").write_text("Note: True gmin stepping completed\n")
+    (tmp_path / "run.log").write_text(LOG)
     (tmp_path / "noise_parts.txt").write_text(LISTING)
     time = np.arange(0, 8e-6, 10e-9)
     write(tmp_path / "noise_gain.txt", {"time": time, "v(xdut.sh)": 0.25 + crrc(time, 2e-6, 1616)})
@@ -66,13 +110,13 @@ def test_enc_is_noise_over_gain(tmp_path):
 
 
 def test_a_missing_listing_fails(tmp_path):
-    (tmp_path / "run.log").write_text("\n")
+    (tmp_path / "run.log").write_text(LOG)
     with pytest.raises(MeasureError):
         noise.measure(tmp_path)
 
 
 def test_a_transient_operating_point_fails(tmp_path):
-    (tmp_path / "run.log").write_text("Note: Transient op started\n")
+    (tmp_path / "run.log").write_text("Note: Transient op started\n" + LOG)
     (tmp_path / "noise_parts.txt").write_text(LISTING)
     with pytest.raises(MeasureError):
         noise.measure(tmp_path)

@@ -36,6 +36,28 @@ def test_a_tail_above_the_baseline_is_no_undershoot():
     assert pz.undershoot(table(bump=0.01))["undershoot_pct"] == 0
 
 
+def test_the_residue_is_signed_positive_below_the_baseline():
+    assert pz.undershoot(table(dip=0.0042))["residue_pct"] == pytest.approx(1.0, abs=0.02)
+    assert pz.undershoot(table(bump=0.0042))["residue_pct"] == pytest.approx(-1.0, abs=0.02)
+
+
+def test_the_residue_leaves_the_tail_of_the_pulse_out():
+    # 12 us after the photon a 1 us CR-RC pulse is still 0.02% of its peak, and 30% at 3 us
+    assert abs(pz.undershoot(table())["residue_pct"]) < 0.03
+
+
+@pytest.mark.parametrize("first, second, expected", [(-0.0021, 0.0042, 1.0), (0.0042, -0.0021, -1.0)])
+def test_the_residue_takes_the_larger_side_in_either_order(first, second, expected):
+    data = table()
+    time = data["time"]
+    early = (time > 14e-6) & (time < 20e-6)
+    late = (time > 22e-6) & (time < 30e-6)
+    bumps = np.where(early, np.sin(np.pi * (time - 14e-6) / 6e-6) ** 2, 0.0) * first
+    bumps += np.where(late, np.sin(np.pi * (time - 22e-6) / 8e-6) ** 2, 0.0) * -second
+    data["v(xdut.sh)"] = data["v(xdut.sh)"] + bumps
+    assert pz.undershoot(data)["residue_pct"] == pytest.approx(expected, abs=0.02)
+
+
 def test_no_pulse_fails():
     with pytest.raises(MeasureError):
         pz.undershoot(table(charge=-10))
