@@ -95,9 +95,11 @@ def shares(total, parts):
 
 
 def operating_point(log_text):
-    """VSD and current of Mf from the deck's print lines, each exactly once and a number."""
+    """VSD and current of Mf from the deck's print lines, each exactly once and a number.
+
+    Mf must carry the anode current, or the operating point is another state of the channel."""
     values = {}
-    for name in MF_FIGURES:
+    for name in MF_FIGURES + ("anode_pa",):
         found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log_text)
         if len(found) != 1:
             raise MeasureError(f"expected one {name} line in the log, found {len(found)}")
@@ -105,6 +107,8 @@ def operating_point(log_text):
             values[name] = float(found[0])
         except ValueError:
             raise MeasureError(f"{name} is not a number: {found[0]}") from None
+    if abs(values["mf_pa"] - values["anode_pa"]) > 0.05 * abs(values["anode_pa"]):
+        raise MeasureError(f"Mf carries {values['mf_pa']:.4g} pA against {values['anode_pa']:.4g} pA at the anode")
     return values
 
 

@@ -89,10 +89,19 @@ def test_operating_point_of_mf():
     assert values["mf_pa"] == pytest.approx(4.962386)
 
 
+def test_mf_away_from_the_anode_current_fails():
+    # a starved channel, and a factor of 2
+    with pytest.raises(MeasureError):
+        noise.operating_point(LOG.replace("mf_pa = 4.962386e+00", "mf_pa = 8.107e-03"))
+    with pytest.raises(MeasureError):
+        noise.operating_point(LOG.replace("mf_pa = 4.962386e+00", "mf_pa = 1.0e+01"))
+
+
 @pytest.mark.parametrize("log", [
     "anode_pa = 5\n",
     LOG.replace("mf_pa = 4.962386e+00", "mf_pa = nan?"),
     LOG + "vsd_mf_mv = 1.2e+02\n",
+    LOG.replace("anode_pa = 5.001100e+00", ""),
 ])
 def test_a_log_without_one_readable_mf_line_each_fails(log):
     with pytest.raises(MeasureError):
