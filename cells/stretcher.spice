@@ -5,14 +5,15 @@ XMb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.
 XMt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=4 nf=1 ad=2.78 as=2.78 pd=19.78 ps=19.78 $ 2.4 uA tail
 
 * INPUT PAIR
-XM1 da inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID near 11 for 1.2 V/us of slew, area for 2.5 mV rms of offset
-XM2 db hold tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XM1
+XM1 da inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID near 11, 13 uS sets the tracking lag C/gm to 80 ns
+XM2 db store tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XM1
 XMna da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 8 for DIBL, VGS 0.74 V still leaves the pair saturated
 XMnb db db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT SELECT
-* The input device follows sh only while armed and sits on hold otherwise, so the tail does not
-* swing with sh after the peak and couple into hold. Both switches are off with VGS below zero.
+* XM1 follows sh while armed (write) and the read-back output hold otherwise (read). The store
+* stays on XM2 in both phases, so the pair balances at the same currents when the store is
+* written and when it is read, and its offset, held on the store, cancels at hold.
 XMsi sh trk inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, drives a gate only
 XMsh inp idl hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cwinp inp vss 2f $ wire load estimate
@@ -22,28 +23,40 @@ XMnbo pb db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58
 XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 4 for output resistance
 XMpbo chg pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 uA each way at balance
 XMnao chg da vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks I1, the kept-alive return of the charging side
-XMjf chg armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charging device off unless armed
 Cwchg chg vss 1f $ wire load estimate
 
 * CHARGING DEVICE
-* MD carries the net output current into hold and turns off after the peak. While armed it
-* never carries less than the 4 nA returned by MK, which keeps the loop alive at the peak.
+* MD carries the net output current into the store and turns off after the peak. While armed
+* it never carries less than the 1 nA returned by MK, which keeps the loop alive at the peak.
 XMd chg chg src vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, chg carries little capacitance
 XMkc src chg kw vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drops the kept-alive sink once chg collapses
-XMk kw nk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 4 nA, 2 mV/us of downward tracking
+XMk kw nk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 nA, 1 mV/us of downward tracking
 XMkp nk ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 nA
-XMkd nk nk vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=8 nf=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ 12.5 times MK
+XMkd nk nk vss vss sky130_fd_pr__nfet_01v8 w=21 l=8 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ 50 times MK
 
 * DECISION
-XMjd dec chg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once chg collapses below about 0.4 V
-XMjl dec ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 nA load
+* The store droops at 1 mV/us until the decision opens MSw, so the decision is taken early,
+* with chg still about 0.1 V under its tracking level for a small pulse.
+XMjd dec chg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once chg falls below about 0.45 V
+XMjl dec ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=8 nf=1 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ 500 nA load
+
+* READ-BACK STAGE
+* A second stage closes the read loop. It is cut off from chg while armed, so neither its gate
+* nor the Miller capacitor loads the charging side. chg sits at its read level about where MD
+* cuts off for a small pulse, so the output resistance of the mirrors adds little offset.
+XMcz chg idl cz vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMr hold cz vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=1 nf=1 ad=0.37 as=0.37 pd=3.18 ps=3.18 $ VGS near 0.6 V at 3 uA, as MD at cut-off
+XMrl hold ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 uA for the second pole
+XCc cz hold sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF Miller, bottom plate on the driven output
+Cwhold hold vss 10f $ wire load estimate
 
 * HOLD SWITCHES
-XMsw src en hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size for little charge injection
+XMsw src en store vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the dummy
+XMswd store enb store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of MSw, takes back its channel charge
 XMpu src en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ src high when open, so MSw sees VGS below zero
-XMcl hold clamp vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off with VGS of -0.25 V against vbl
-XCh hold vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
-Cwhold hold vss 10f $ wire load estimate
+XMcl store clamp vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off with VGS of -0.25 V against vbl
+XCh store vss sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF halves the tracking lag of 2 pF, droop stays in fA
+Cwstore store vss 10f $ wire load estimate
 
 * EDGE DETECTOR
 * A starved stage on a small MIM sets the arming pulse to about 60 ns. It is starved on both
@@ -60,9 +73,16 @@ XMe3p hdb h2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.1
 XMe3n hdb h2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ALLOW = NOR(RST, PEAKDONE)
-* Disarming waits for peakb, so the peak latch has regenerated before the clamp could see a gap.
-XMpdp peakdone peakb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMpdn peakdone peakb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Disarming waits about 60 ns after peakb falls, so the set of the peak latch is held until
+* the latch has regenerated, and a latch on its balance point never disarms the stretcher.
+XMd1p pd1 peakb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd1n pd1 peakb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd2p pd2 pd1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd2n pd2 pd1 pd2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two L 8 in series, starved on the falling edge only
+XMd2m pd2s pd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCd pd2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF
+XMd3p peakdone pd2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd3n peakdone pd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMa1p al1 rst vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMa2p allow peakdone al1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMa1n allow rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -92,20 +112,27 @@ XMen1p enb arm vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 XMen1n enb arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMen2p en enb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMen2n en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMen3p enx en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMen3n enx en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMen4p en2 enx vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMen4n en2 enx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NON-OVERLAPPING SELECT
-* trk = NOR(armb, idl), idl = NOR(arm, trk)
+* trk = NOR(armb, idl), idl = NOR(en2, trk)
+* idl waits for en2, so MSw is open before XM1 sees the read-back output, which sits near a
+* rail while armed and would otherwise drive MD.
 XMt1p t1 armb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMt2p trk idl t1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMt1n trk armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMt2n trk idl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMi1p i1 arm vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMi1p i1 en2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMi2p idl trk i1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMi1n idl arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMi1n idl en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMi2n idl trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DECISION BLANKING
-* chg starts low when armed, so the decision is ignored for about 110 ns. Disarming is immediate.
+* chg may start below the decision level when armed, so the decision is ignored for about
+* 110 ns. Disarming is immediate.
 XMb1p ad1 arm vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMb1n ad1 arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMb2p ad2s ad1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -151,4 +178,11 @@ XMo1p peakbo peakq vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 
 XMo1n peakbo peakq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMo2p peak peakbo vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMo2n peak peakbo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Cwarm arm vss 2f $ wire load estimate
+Cwarmb armb vss 2f $ wire load estimate
+Cwpeakq peakq vss 2f $ wire load estimate
+Cwpeakb peakb vss 2f $ wire load estimate
+Cwallow allow vss 2f $ wire load estimate
+Cwsetb setb vss 2f $ wire load estimate
+Cwspb spb vss 2f $ wire load estimate
 .ends stretcher

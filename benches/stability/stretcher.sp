@@ -1,4 +1,4 @@
-* cut stretcher hold XM2
+* cut stretcher store XM2
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vss vss 0 0
@@ -28,6 +28,6 @@ Varm xstretcher.armb 0 0
 Vpeak xstretcher.peakq 0 0
 
 * A held value above sh with the charging device off is also a DC solution. A leak of
-* picoamperes towards sh leaves only the tracking one, and 1 Gohm is nothing against 2 pF at the
+* picoamperes towards sh leaves only the tracking one, and 1 Gohm is nothing against 1 pF at the
 * crossover.
-Rtrack hold sh 1G
+Rtrack xstretcher.store sh 1G
