@@ -16,19 +16,35 @@ SMALL = 14e-6               # 274 e-
 LARGE = 24e-6               # 8400 e-
 PILEUP = (42e-6, 43.5e-6)   # 1616 e- twice
 START_RESET = 0.5e-6        # clears the latches left open by the operating point
-RESETS = (11e-6, 20e-6, 27.5e-6, 38e-6)
+RESETS = (11e-6, 20e-6, 27.5e-6, 38e-6, 49e-6)
 RESET_WIDTH = 0.5e-6
+PROBE = ((1.5e-6, 8e-6), (13.5e-6, 19e-6))     # sh on the bus around MAIN and SMALL
+SEQUENCE = ((51e-6, 274, 56.5e-6), (58e-6, 8400, 63.5e-6), (68e-6, 840, 73.5e-6),
+            (75e-6, 1616, 80.5e-6), (82e-6, 274, 87.5e-6))     # photon, charge, the reset after it
 
 
 def logic_level(table):
     return 0.5 * float(column(table, "v(rst)").max())
 
 
-def check_schedule(time, rst, level):
-    planned = (START_RESET, *RESETS)
+def check_schedule(time, rst, probe, level):
+    planned = (START_RESET, *RESETS, *(reset for _, _, reset in SEQUENCE))
     found = edges(time, rst, level, time[0], time[-1])
     if len(found) != len(planned) or any(abs(seen - when) > 20e-9 for seen, when in zip(found, planned)):
         raise MeasureError(f"rst rises at {found}, not at the schedule {list(planned)}")
+    opened = edges(time, probe, level, time[0], time[-1])
+    closed = edges(time, probe, level, time[0], time[-1], rising=False)
+    planned_open, planned_close = [start for start, _ in PROBE], [stop for _, stop in PROBE]
+    for found_edges, planned_edges in ((opened, planned_open), (closed, planned_close)):
+        if len(found_edges) != len(planned_edges) or any(abs(seen - when) > 20e-9 for seen, when in zip(found_edges, planned_edges)):
+            raise MeasureError(f"probe switches at {opened} and {closed}, not at the schedule {list(PROBE)}")
+
+
+def bus_error_mv(time, bus, window, stop):
+    """Held value on the bus at stop against the bus reading of the shaped peak while probe was high, signed."""
+    start, end = window
+    shaped, _ = peak(time, bus, start + 0.1e-6, end - 0.1e-6)
+    return (value_at(time, bus, stop - 0.1e-6) - shaped) * 1e3
 
 
 def pulse_case(time, sh, hold, hit, peak_flag, level, start, stop, expected_mv, baseline):
@@ -62,10 +78,11 @@ def measure(table):
     sh, hold = column(table, "v(xdut.sh)"), column(table, "v(xdut.hold)")
     hit, peak_flag = column(table, "v(hit)"), column(table, "v(peak)")
     rst, vbl = column(table, "v(rst)"), column(table, "v(vbl)")
+    bus, probe = column(table, "v(bus)"), column(table, "v(probe)")
     level = logic_level(table)
     if level < 0.5:
         raise MeasureError("rst never reaches a logic high, so the digital levels are unknown")
-    check_schedule(time, rst, level)
+    check_schedule(time, rst, probe, level)
     baseline = value_at(time, sh, MAIN - 0.2e-6)
 
     main_case = pulse_case(time, sh, hold, hit, peak_flag, level, MAIN, RESETS[0], 1616 * GAIN * 1e3, baseline)
@@ -79,8 +96,12 @@ def measure(table):
         and cleared(time, hold, peak_flag, vbl, level, RESETS[0] + RESET_WIDTH + 0.5e-6, SMALL - 0.2e-6)
     )
 
+    held_error = bus_error_mv(time, bus, PROBE[0], RESETS[0])
+
+    # 274 e-: one hit, one flag, and the held value on the bus within 20% of the shaped peak
     small = pulse_case(time, sh, hold, hit, peak_flag, level, SMALL, RESETS[1], 274 * GAIN * 1e3, value_at(time, sh, SMALL - 0.2e-6))
-    small_ok = small["hits"] == 1 and small["flags"] == 1 and small["hold_error_pct"] <= 20
+    small_held_error = bus_error_mv(time, bus, PROBE[1], RESETS[1])
+    small_ok = small["hits"] == 1 and small["flags"] == 1 and abs(small_held_error) <= 0.2 * small["amplitude_mv"]
 
     # rst inside the time over threshold of 8400 e-: no second flag and hold stays at VBL until the next pulse
     large = pulse_case(time, sh, hold, hit, peak_flag, level, LARGE, RESETS[2], FULL_SCALE * 1e3, value_at(time, sh, LARGE - 0.2e-6))
@@ -92,13 +113,20 @@ def measure(table):
     hit_low_at_reset = value_at(time, hit, RESETS[0]) < level
     rst_after_ok = hit_low_at_reset and cleared(time, hold, peak_flag, vbl, level, RESETS[0] + RESET_WIDTH + 0.5e-6, SMALL - 0.2e-6)
 
-    # pile-up: the second pulse raises neither the held value nor a second flag
+    # pile-up: the held value stays at the shaped peak of the first pulse and is flagged once.
+    # The read-back output is still settling when the second photon arrives, so the held value
+    # is compared with the first shaped peak, not with hold just before the second photon.
     first, second = PILEUP
-    held_before = value_at(time, hold, second - 0.05e-6)
-    held_after = value_at(time, hold, time[-1])
-    pileup_shift = abs(held_after - held_before)
-    pileup_flags = len(edges(time, peak_flag, level, first - 0.5e-6, time[-1]))
+    first_top, _ = peak(time, sh, first, second)
+    held_after = value_at(time, hold, RESETS[4] - 0.1e-6)
+    pileup_shift = abs(held_after - first_top)
+    pileup_flags = len(edges(time, peak_flag, level, first - 0.5e-6, RESETS[4]))
     pileup_ok = pileup_flags == 1 and pileup_shift < 0.01 * FULL_SCALE
+
+    # photons with a reset after each: every one is armed, held within 5% and flagged once
+    sequence = [pulse_case(time, sh, hold, hit, peak_flag, level, start, reset, charge * GAIN * 1e3, value_at(time, sh, start - 0.2e-6))
+                for start, charge, reset in SEQUENCE]
+    sequence_held = sum(case["flags"] == 1 and case["hits"] == 1 and case["hold_error_pct"] <= 5 for case in sequence)
 
     return {
         "function_ok": int(function_ok),
@@ -107,13 +135,19 @@ def measure(table):
         "hit_count": main_case["hits"],
         "hold_error_pct": min(main_case["hold_error_pct"], 999),
         "flag_after_peak_us": abs(main_case["flag_after_peak_us"]) if main_case["flags"] else 99,
+        "held_error_mv": held_error,
         "small_ok": int(small_ok),
         "small_peak_mv": small["amplitude_mv"],
         "small_hold_error_pct": min(small["hold_error_pct"], 999),
+        "small_held_error_mv": small_held_error,
+        "small_held_error_abs_mv": abs(small_held_error),
         "rst_inside_ok": int(rst_inside_ok),
         "rst_after_ok": int(rst_after_ok),
         "pileup_ok": int(pileup_ok),
         "pileup_shift_mv": pileup_shift * 1e3,
+        "sequence_ok": int(sequence_held == len(SEQUENCE)),
+        "sequence_held": sequence_held,
+        "sequence_worst_error_pct": min(max(case["hold_error_pct"] for case in sequence), 999),
     }
 
 

@@ -1,4 +1,4 @@
-droop: held full-scale peak from 1 to 21 us after the shaped peak
+droop: held full-scale peak from 2 to 22 us after the shaped peak
 .param ileak=5p
 .include frontend.spice
 
@@ -17,7 +17,7 @@ print anode_pa
 * measurement on the chip, so the trim code stays at mid-scale at every corner.
 let vth_cal = v(xdut.sh) + 150*50u
 alter @vth[dc] = $&vth_cal
-tran 5n 26u 0 5n
+tran 5n 27u 0 5n
 
 * PEAK TIME
 * The shaped peak is flat to 10 uV for about 7 ns, which is the timing error taken here.
@@ -29,8 +29,10 @@ meas tran t_peak when v(xdut.sh)=$&level fall=1
 * A pulse that is never flagged fails the measure of t_flag, which voids the run.
 let half = v(vddd)[0]/2
 meas tran t_flag when v(peak)=$&half rise=1
-let t_start = t_peak + 1u
-let t_end = t_peak + 21u
+* The read-back output settles about 1.3 us after the shaped peak of a full-scale pulse at
+* 60 C, so the 20 us window starts 2 us after the peak.
+let t_start = t_peak + 2u
+let t_end = t_peak + 22u
 meas tran held_start find v(xdut.hold) at=$&t_start
 meas tran held_end find v(xdut.hold) at=$&t_end
 let base = v(vbl)[0]

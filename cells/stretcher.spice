@@ -178,10 +178,10 @@ XMo1p peakbo peakq vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 
 XMo1n peakbo peakq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMo2p peak peakbo vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMo2n peak peakbo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Cwarm arm vss 2f $ wire load estimate
-Cwarmb armb vss 2f $ wire load estimate
-Cwpeakq peakq vss 2f $ wire load estimate
-Cwpeakb peakb vss 2f $ wire load estimate
+Cwarm arm vss 10f $ wire load estimate
+Cwarmb armb vss 10f $ wire load estimate
+Cwpeakq peakq vss 10f $ wire load estimate
+Cwpeakb peakb vss 10f $ wire load estimate
 Cwallow allow vss 2f $ wire load estimate
 Cwsetb setb vss 2f $ wire load estimate
 Cwspb spb vss 2f $ wire load estimate

@@ -182,3 +182,58 @@ Open failures
   pull-up in the bias was tried: near 0.5 uA it held the kick on and doubled the power, and near
   0.1 uA the ff_hot -20 C point still fell back to a transient operating point, so it was taken
   back.
+
+Stretcher offset on small pulses
+--------------------------------
+
+In ``signoff sim signoff/faixel.toml chain --corner tt`` over mismatch, 8 of 14 seeds missed the
+274 e- pulse. The held value carried the offset of the OTA, about 2.5 mV rms against a 13.7 mV
+peak, mostly from the current mirrors that compare the two halves of the pair.
+
+Fix: the stretcher reads its store back through the same pair. While armed, XM1 follows sh and
+the store sits on XM2. Otherwise XM1 takes the output hold of a second stage, so the pair
+balances at the same currents as when the store was written, and the offset held on the store
+cancels at hold. The hold capacitor went from 2 pF to 1 pF and the kept-alive current from 4 nA
+to 1 nA, a half-size dummy takes back the channel charge of the hold switch, and the decision
+threshold was raised (500 nA load). In a scratch deck of bias, stretcher and buffer fed with an
+ideal CR-RC pulse, the held error at hold was -1.4 mV at 274 e- before these four changes and
+-0.14 mV after them. Over ten seeds of the same deck at tt it was -0.16 mV mean and 0.07 mV rms
+about the mean at 274 e-, -0.48 mV mean at 1616 e-, and -2.3 mV at 8400 e- (a gain error of 0.55%).
+
+Read loop of the stretcher
+--------------------------
+
+The first read-back stage (1 uA, 0.5 pF Miller capacitor) oscillated at about 1.7 MHz once a
+pulse had been held. Its loop, cut at the gate of XM1 in the read state, had -55 deg of phase
+margin (scratch copy of ``benches/stability/stretcher.sp`` with the cut moved to ``inp``). With
+3 uA in the second stage and a 2 pF Miller capacitor, switched off chg while armed, the margin is
+49 deg at 1.4 MHz at tt, and the tracking loop keeps 61 deg
+(``signoff sim signoff/faixel.toml stability --corner tt``). The read loop has no deck in
+``benches/stability/`` yet.
+
+Peak flag without its value
+---------------------------
+
+In ``signoff sim signoff/faixel.toml chain --corner tt --samples 2`` before the offset fix, sample 1
+tracked the 274 e- pulse to 0.2719 V and then raised peak while hold fell back to VBL. The decision
+of that seed came on a slow collapse of chg, the peak latch was set slowly, and disarming took
+peakb through one inverter. arm fell while peakq was still below the threshold of the clamp gate
+NOR(arm, peakq), the clamp was on for about 100 ns, and the latch then settled with peak high.
+
+Fix: disarming waits about 60 ns after peakb falls (a starved inverter on a 35 fF MIM), so the set
+of the peak latch is held until the latch has regenerated, and the clamp never sees arm low with
+peakq low.
+
+Latches that follow the step
+----------------------------
+
+In the scratch deck above, seed 6 lost its 1616 e- pulse at a 5 ns maximum step and its 8400 e-
+pulse at 20 ns, and held every pulse at 2 ns. In one step of about 1.4 ns the arm and peak
+latches both changed state with no input moving. At tt and 60 C the arm latch went from its set
+state to its balance point (0.85 V on both sides) in the step in which its set input was released,
+and stayed there with the clamp half on. Their nodes carried only about 1 fF of gate and junction
+capacitance, so a step of a few ns was nearly a DC solution of two bistable pairs.
+
+Fix: wire load estimates of 10 fF on the four latch nodes and 2 fF on allow, setb and spb. The
+seed 6 case and the 60 C case then held every pulse at 5 and 20 ns. The chain bench now runs a
+sequence of photons with a reset after each at 2, 5 and 20 ns.

@@ -23,6 +23,10 @@ def test_a_good_channel_passes_every_case():
     assert figures["rst_inside_ok"] == 1
     assert figures["rst_after_ok"] == 1
     assert figures["pileup_ok"] == 1
+    assert figures["sequence_ok"] == 1
+    assert figures["sequence_held"] == 5
+    assert abs(figures["held_error_mv"]) < 0.05
+    assert abs(figures["small_held_error_mv"]) < 0.05
 
 
 def test_half_the_gain_fails_the_function():
@@ -78,3 +82,47 @@ def test_the_entry_point_fails_on_a_missing_table(tmp_path, monkeypatch, capsys)
     with pytest.raises(SystemExit) as stop:
         chain.main(chain.measure, "chain.txt")
     assert stop.value.code == 1
+
+
+def test_the_held_error_is_read_on_the_bus_with_its_sign():
+    figures = chain.measure(chainwaves.good_chain(bus_error=(1e-3, -2e-3)))
+    assert figures["held_error_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures["small_held_error_mv"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["small_held_error_abs_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_an_error_after_the_main_pulse_stays_out_of_the_small_one():
+    figures = chain.measure(chainwaves.good_chain(bus_error=(2e-3, 0.0)))
+    assert figures["held_error_mv"] == pytest.approx(2.0, abs=0.05)
+    assert abs(figures["small_held_error_mv"]) < 0.05
+    assert figures["small_ok"] == 1
+
+
+def test_a_small_pulse_held_more_than_a_fifth_low_on_the_bus_fails():
+    figures = chain.measure(chainwaves.good_chain(bus_error=(0.0, -3e-3)))
+    assert figures["small_ok"] == 0
+    assert figures["small_hold_error_pct"] < 1
+
+
+def test_a_photon_lost_after_a_reset_fails_the_sequence():
+    figures = chain.measure(chainwaves.good_chain(lost=1))
+    assert figures["sequence_ok"] == 0
+    assert figures["sequence_held"] == 4
+
+
+@pytest.mark.parametrize("errors", [(0.03, 0, 0, 0, 0.01), (0.01, 0, 0, 0, 0.03)])
+def test_the_worst_held_photon_of_the_sequence_is_found_in_either_place(errors):
+    figures = chain.measure(chainwaves.good_chain(sequence_errors=errors))
+    assert figures["sequence_worst_error_pct"] == pytest.approx(3.0, abs=0.1)
+    assert figures["sequence_ok"] == 1
+
+
+def test_a_photon_of_the_sequence_held_six_percent_off_fails():
+    assert chain.measure(chainwaves.good_chain(sequence_errors=(0, 0, 0.06, 0, 0)))["sequence_ok"] == 0
+
+
+def test_a_missing_probe_column_fails():
+    table = chainwaves.good_chain()
+    del table["v(probe)"]
+    with pytest.raises(MeasureError):
+        chain.measure(table)
