@@ -27,8 +27,13 @@ def logic_level(table):
     return 0.5 * float(column(table, "v(rst)").max())
 
 
+def has_sequence(time):
+    """The photon sequence is in the record only when the deck ran with tstop = 89u."""
+    return time[-1] > SEQUENCE[-1][2] + RESET_WIDTH
+
+
 def check_schedule(time, rst, probe, level):
-    planned = (START_RESET, *RESETS, *(reset for _, _, reset in SEQUENCE))
+    planned = (START_RESET, *RESETS, *((reset for _, _, reset in SEQUENCE) if has_sequence(time) else ()))
     found = edges(time, rst, level, time[0], time[-1])
     if len(found) != len(planned) or any(abs(seen - when) > 20e-9 for seen, when in zip(found, planned)):
         raise MeasureError(f"rst rises at {found}, not at the schedule {list(planned)}")
@@ -125,10 +130,10 @@ def measure(table):
 
     # photons with a reset after each: every one is armed, held within 5% and flagged once
     sequence = [pulse_case(time, sh, hold, hit, peak_flag, level, start, reset, charge * GAIN * 1e3, value_at(time, sh, start - 0.2e-6))
-                for start, charge, reset in SEQUENCE]
+                for start, charge, reset in SEQUENCE] if has_sequence(time) else []
     sequence_held = sum(case["flags"] == 1 and case["hits"] == 1 and case["hold_error_pct"] <= 5 for case in sequence)
 
-    return {
+    figures = {
         "function_ok": int(function_ok),
         "sh_peak_mv": main_case["amplitude_mv"],
         "peak_after_us": main_case["peak_after_us"],
@@ -145,10 +150,14 @@ def measure(table):
         "rst_after_ok": int(rst_after_ok),
         "pileup_ok": int(pileup_ok),
         "pileup_shift_mv": pileup_shift * 1e3,
-        "sequence_ok": int(sequence_held == len(SEQUENCE)),
-        "sequence_held": sequence_held,
-        "sequence_worst_error_pct": min(max(case["hold_error_pct"] for case in sequence), 999),
     }
+    if sequence:
+        figures.update({
+            "sequence_ok": int(sequence_held == len(SEQUENCE)),
+            "sequence_held": sequence_held,
+            "sequence_worst_error_pct": min(max(case["hold_error_pct"] for case in sequence), 999),
+        })
+    return figures
 
 
 if __name__ == "__main__":

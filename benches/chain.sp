@@ -1,6 +1,7 @@
 chain: the whole channel at one corner, pulses of 1616, 274, 8400, a pile-up pair and photons with resets between them
 .param ileak=5p
 .param tstep=5n
+.param tstop=49.2u
 .include frontend.spice
 
 * rst first clears the latches, whose state the operating point leaves open, then follows the
@@ -31,9 +32,11 @@ Xph8 in photon q=840 t0=68u
 Xph9 in photon q=1616 t0=75u
 Xph10 in photon q=274 t0=82u
 
-* MAXIMUM STEP
-* The result must not follow the step, so the deck also runs at tstep of 2 and 20 ns.
+* STEP AND LENGTH
+* The result must not follow the step, so the deck also runs at tstep of 2 and 20 ns. The photon
+* sequence after 49 us runs only with tstop = 89u, which keeps the mismatch runs short.
 Vtstep tstep_level 0 {tstep}
+Vtstop tstop_level 0 {tstop}
 
 .control
 op
@@ -46,7 +49,8 @@ let vth_cal = v(xdut.sh) + 150*50u
 alter @vth[dc] = $&vth_cal
 print v(in) v(xdut.out) v(xdut.pz) v(xdut.sh) v(xdut.hold) v(bus) v(xdut.xcsa.g) v(xdut.xshaper.vref2)
 let max_step = v(tstep_level)
-tran 5n 89u 0 $&max_step
+let stop_time = v(tstop_level)
+tran 5n $&stop_time 0 $&max_step
 set wr_singlescale
 set wr_vecnames
 wrdata chain.txt v(xdut.sh) v(xdut.hold) v(hit) v(peak) v(rst) v(bus) v(vbl) v(probe)

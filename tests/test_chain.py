@@ -126,3 +126,13 @@ def test_a_missing_probe_column_fails():
     del table["v(probe)"]
     with pytest.raises(MeasureError):
         chain.measure(table)
+
+
+def test_a_record_without_the_sequence_gives_no_sequence_figures():
+    table = chainwaves.good_chain()
+    keep = table["time"] <= 49.2e-6
+    short = {name: values[keep] for name, values in table.items()}
+    figures = chain.measure(short)
+    assert "sequence_ok" not in figures
+    assert figures["function_ok"] == 1
+    assert figures["pileup_ok"] == 1
