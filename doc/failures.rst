@@ -237,3 +237,14 @@ capacitance, so a step of a few ns was nearly a DC solution of two bistable pair
 Fix: wire load estimates of 10 fF on the four latch nodes and 2 fF on allow, setb and spb. The
 seed 6 case and the 60 C case then held every pulse at 5 and 20 ns. The chain bench now runs a
 sequence of photons with a reset after each at 2, 5 and 20 ns.
+
+Settling of the read-back output
+--------------------------------
+
+hold is now the output of the read loop, which settles after the decision instead of stopping
+with the store. For a full-scale pulse at 60 C it settles about 1.3 us after the shaped peak, so
+``signoff sim signoff/faixel.toml droop --corner tt --at temp=60`` read 1.18% of full scale
+over a window that began 1 us after the peak, all of it settling. The window now begins 2 us
+after the peak and reads 0.0005%. For the same reason the pile-up case of the chain bench
+compares the final held value with the shaped peak of the first pulse, not with hold just
+before the second photon, which was still settling and gave a shift of 42 mV at tt.
