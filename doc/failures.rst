@@ -182,3 +182,68 @@ Open failures
   pull-up in the bias was tried: near 0.5 uA it held the kick on and doubled the power, and near
   0.1 uA the ff_hot -20 C point still fell back to a transient operating point, so it was taken
   back.
+
+Feedback MOS out of saturation
+------------------------------
+
+The low-VT Mf carried its 5 pA at VSD near 8 mV at ff_hot and 60 C, so its forward and reverse
+currents both made shot noise: a third of the output noise power and 28.5 e- in
+``signoff sim signoff/faixel.toml noise --corner ff_hot``. A low-VT unit conducts more than 30 pA
+at VSG = 0 there, so no Ms can hold it at a few pA.
+
+Fix: Mf, the 100 Mz and Ms are standard-VT pfet_01v8 in the well on the CSA output. Ms (W 100,
+L 0.25) shares that well, so its source sits VSD below its bulk, and the short channel puts its
+VSG at 2 nA 140 to 180 mV under Mf's at 5 pA. The noise bench now prints VSD(Mf) and Mf's current.
+From the schematic:
+
+- ``signoff sim signoff/faixel.toml noise --corner tt``: VSD 151 mV at -20 C and 166 mV at 60 C,
+  ENC 21.4 and 24.5 e-, Mf 1.1% and 1.0% of the noise power.
+- ``signoff sim signoff/faixel.toml noise --corner ff_hot``: VSD 179 mV and ENC 25.2 e- at 60 C,
+  with Mf, Mz and Ms at 0.7% of the noise power.
+- ``signoff sim signoff/faixel.toml noise --corner ss_cold``: VSD 152 mV and ENC 24.7 e- at 60 C.
+- A scratch operating point of the channel (nominal R and C parameters) gave 137 mV at ss -20 C
+  and 158 mV at ff -20 C, and the common gate at 0.31 V at ss_cold with 20 pA.
+
+ENC at ff_hot and 60 C stays 0.2 e- above the 25 e- aim. The stage-2 devices (24%) and the bias
+(16%) now have their own groups in the noise bench, and the rest is 1.1% of the noise power.
+
+Pole-zero spread
+----------------
+
+A single 0.42 x 6 um Mf against the mean of 100 Mz gave an undershoot spread of 0.50% over 16 seeds
+at 20 pA. Fix: Mf and every Mz are one 1.05 x 15 um device (the same W/L, 6.25 times the area).
+``signoff sim signoff/faixel.toml pz --corner tt --at ileak=20p --samples 16`` measured 12 of 16
+seeds (see the open entry below): undershoot at most 0.023%, signed residue from -0.090% to
++0.023% (sigma 0.033%). At nominal matching the undershoot is at most 0.004% at tt and 0.061% at
+ff_hot over 0, 5 and 20 pA (``signoff sim signoff/faixel.toml pz --corner tt`` and
+``--corner ff_hot``). ``signoff sim signoff/faixel.toml pz_offset --corner tt`` gives a residue of
+-0.058%, as without the offset.
+
+Noise of Mf in the kit's model
+------------------------------
+
+``python3 benches/mf_noise.py`` runs one Mf at 5 pA and VSD = 150 mV and reads its drain noise at
+10 kHz. The kit's model (tnoimod 1) gives 0.10 of 2qI at tt (27 and 60 C) and ff (60 C), and 0.089
+at ss and -20 C. At VSD = 15 mV it gives 1.31 times 2qI. A saturated device in weak inversion
+makes 2qI, so the noise bench shows Mf at a tenth of its real share. At 2qI Mf would match the
+detector (6.8% of the noise power at ff_hot and 60 C), so ENC there reads about 3% low. The model
+must use 2qI for Mf.
+
+Open: operating point with standard-VT reset devices
+----------------------------------------------------
+
+With the standard-VT reset devices the channel's operating point converges by the transient
+fallback, which the benches refuse, in these runs (schematic):
+
+- ``signoff sim signoff/faixel.toml pz --corner ss_cold`` at 0, 5 and 20 pA, and the noise run at
+  ss_cold and -20 C. The same deck converges with the nominal resistor parameters in place of the
+  high ones.
+- 4 of 16 seeds of ``signoff sim signoff/faixel.toml pz --corner tt --at ileak=20p --samples 16``.
+- At ff_hot and -20 C the noise run converges to a starved bias (CSA input at 0 V). The noise
+  bench now refuses a run whose Mf does not carry the anode current.
+
+The guess of the common gate in ``benches/frontend.spice`` (0.11 V under the input) is far from
+its new level (0.3 to 0.6 V under it). We tried node sets of the gate from 0.11 to 0.7 V under the
+input, with the CSA output and the input replica set as well, more Newton and stepping iterations,
+and the body of Ms on its own source. Each mended some runs and broke others. The decks of the
+noise and pz benches set the gate 0.7 V under the input, which converges at tt, ff_hot and 60 C.
