@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waves import MeasureError, column, converged, figures, mean, peak, read_table, run_folder  # noqa: E402
 
 CHARGE = 1616
+LEAKAGE_PA = 5.0            # the deck's ileak
 INJECTION = 2e-6
 
 # Budget groups of the architecture, by instance path
@@ -107,6 +108,8 @@ def operating_point(log_text):
             values[name] = float(found[0])
         except ValueError:
             raise MeasureError(f"{name} is not a number: {found[0]}") from None
+    if abs(values["anode_pa"] - LEAKAGE_PA) > 0.05 * LEAKAGE_PA:
+        raise MeasureError(f"the anode carries {values['anode_pa']:.4g} pA, not {LEAKAGE_PA:g} pA")
     if abs(values["mf_pa"] - values["anode_pa"]) > 0.05 * abs(values["anode_pa"]):
         raise MeasureError(f"Mf carries {values['mf_pa']:.4g} pA against {values['anode_pa']:.4g} pA at the anode")
     return values

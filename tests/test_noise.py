@@ -97,6 +97,12 @@ def test_mf_away_from_the_anode_current_fails():
         noise.operating_point(LOG.replace("mf_pa = 4.962386e+00", "mf_pa = 1.0e+01"))
 
 
+def test_an_anode_away_from_the_leakage_fails():
+    starved = LOG.replace("anode_pa = 5.001100e+00", "anode_pa = 2.244e-02").replace("mf_pa = 4.962386e+00", "mf_pa = 2.2e-02")
+    with pytest.raises(MeasureError):
+        noise.operating_point(starved)
+
+
 @pytest.mark.parametrize("log", [
     "anode_pa = 5\n",
     LOG.replace("mf_pa = 4.962386e+00", "mf_pa = nan?"),
