@@ -231,12 +231,18 @@ In the scratch deck above, seed 6 lost its 1616 e- pulse at a 5 ns maximum step 
 pulse at 20 ns, and held every pulse at 2 ns. In one step of about 1.4 ns the arm and peak
 latches both changed state with no input moving. At tt and 60 C the arm latch went from its set
 state to its balance point (0.85 V on both sides) in the step in which its set input was released,
-and stayed there with the clamp half on. Their nodes carried only about 1 fF of gate and junction
-capacitance, so a step of a few ns was nearly a DC solution of two bistable pairs.
+and stayed there with the clamp half on. The cross-coupled NAND latches had only about 1 fF on
+their nodes, so a step of a few ns was nearly a DC solution of two bistable pairs, and Newton
+could land on the middle one.
 
-Fix: wire load estimates of 10 fF on the four latch nodes and 2 fF on allow, setb and spb. The
-seed 6 case and the 60 C case then held every pulse at 5 and 20 ns. The chain bench now runs a
-sequence of photons with a reset after each at 2, 5 and 20 ns.
+Wire load estimates of 10 fF on the latch nodes cured those two cases but not the photon
+sequence at ff_hot (``signoff sim signoff/faixel.toml chain --corner ff_hot --at tstop=89u``):
+the first 274 e- photon was armed and dropped at a 5 ns step, and held at 20 ns.
+
+Fix: each latch node is now a 35 fF MIM that is set and cleared at full strength and kept in
+between by a keeper of 50 nA (high) or 5 nA (low). A keeper that weak cannot carry the node
+across in one step, so the implicit step has one solution. The chain bench runs the photon
+sequence at 2, 5 and 20 ns.
 
 Settling of the read-back output
 --------------------------------
