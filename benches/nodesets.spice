@@ -7,6 +7,7 @@
 .param vbp_guess={0.75 + (vdd - 1.8)*1.55}
 .nodeset v(xdut.xbias.na)=0.57 v(xdut.xbias.ns)=0 v(xdut.por)=0
 .nodeset v(xdut.xcsa.ndf)=0.77 v(xdut.xshaper.ndf)=0.77 v(xdut.xcsa.vbpf)={vbp_guess} v(xdut.xshaper.vbpf)={vbp_guess}
-.nodeset v(in)={in_guess} v(xdut.out)={in_guess + 0.05} v(xdut.pz)={in_guess} v(xdut.xcsa.g)={in_guess - 0.11}
+* The common gate of the standard-VT reset devices sits 0.3 to 0.6 V under the input.
+.nodeset v(in)={in_guess} v(xdut.out)={in_guess + 0.05} v(xdut.pz)={in_guess} v(xdut.xcsa.g)={in_guess - 0.7}
 .nodeset v(xdut.xshaper.vref2)={(0.25 + 5.7*in_guess)/6.7} v(xdut.sh)=0.25
 
