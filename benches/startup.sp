@@ -1,27 +1,32 @@
-startup: supply ramp at 0 pA, bias settling and channel readiness
+startup: supply ramp, power-on sequence, readiness and one photon after it
 .include ../cells/channel.spice
 .include detector.spice
+.include nodesets.spice
 .param ileak=0
 .param tramp=1u
 .param vbl_level=0.25
 .param vth_level={vbl_level + 150*50u}
-.option gmin=1e-15
+.param photon_at={tramp + 1.1m}
+.option gmin=1e-15 abstol=1e-14
+.option method=gear
 
 * SUPPLIES
-* The dc values here and on the levels serve the operating point at full supply, and are
-* zeroed before the ramp.
+* The dc values serve the operating point at full supply and are zeroed before the ramp. The
+* DACs for vbl and vth are fractions of the supply, so they come up with it.
 Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Vddd vddd 0 dc {vddd} pwl(0 0 {tramp} {vddd})
 Vss vss 0 0
-Vrampend ramp_end 0 {tramp} $ read back, as the control block cannot see parameters
-
-* LEVELS AND DIGITAL INPUTS
-* The DACs for vbl and vth come up with the supply, and the inputs tied high follow vddd.
-Vbl vbl_src 0 dc {vbl_level} pwl(0 0 {tramp} {vbl_level})
+Vrampend ramp_end 0 {tramp} $ read back by the post script
+Vphotonat photon_at 0 {photon_at}
+Ebl vbl_src 0 vdd 0 {vbl_level/vdd}
 Rbl vbl_src vbl 10k
-Vth vth_src 0 dc {vth_level} pwl(0 0 {tramp} {vth_level})
+Eth vth_src 0 vdd 0 {vth_level/vdd}
 Rth vth_src vth 10k
-Rrst rst 0 1k
+
+* DIGITAL INPUTS
+* rst clears the stretcher's latches, left in any state by the ramp, 5 us before the photon.
+Vrst rst_src 0 pwl(0 0 {photon_at - 6u} 0 {photon_at - 5.999u} {vddd} {photon_at - 5.5u} {vddd} {photon_at - 5.499u} 0)
+Rrst rst_src rst 1k
 Rsel sel vddd 1k
 Rprobe probe 0 1k
 Rt3 trim3 vddd 1k
@@ -30,80 +35,50 @@ Rt1 trim1 0 1k
 Rt0 trim0 0 1k
 
 * DETECTOR AND CHANNEL
-Xdet in detector ileak={ileak}
+Vanode anode in 0
+Xdet anode detector ileak={ileak}
+Xph1 in photon q=1616 t0={photon_at}
 xdut in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss channel
 Cbus bus 0 1p
 Chit hit 0 10f
 Cpeak peak 0 10f
 
-* The reference also has a state with no current, so the operating point at full supply is
-* pointed at the running one.
-.nodeset v(xdut.xbias.na)=0.55 v(xdut.xbias.ns)=0
+* TIME STEP
+* The millisecond of settling is stepped at up to 2 us. A 20 MHz tone on a bench capacitor from
+* 7 us before the photon holds the step near 5 ns, as the stretcher logic needs.
+Vpace pace 0 dc 0 sin(0 1 20Meg {photon_at - 7u})
+Cpace pace 0 1p
 
 * Every source starts at 0, so the transient's own operating point is the discharged circuit.
-* With vbl and vth already up it does not converge at ss_cold.
-.tran 20n {tramp + 200u}
+.tran 0.5u {photon_at + 10u} 0 2u
 
 .control
 * SETTLED POINT
-* The operating point at the full supply is where the channel must end up. It is kept in
-* variables, because vectors do not outlive their plot.
+* The operating point at full supply, from the node sets that every bench uses, is where the
+* ramp must end. The post script reads its values from these lines.
 op
-set core_op = $&v(xdut.xbias.nr)
-set in_op = $&v(in)
-set sh_op = $&v(xdut.sh)
+let anode_pa = -i(vanode)*1e12
+let core_op_v = v(xdut.xbias.nr)
+let in_op_v = v(in)
+let sh_op_v = v(xdut.sh)
+print anode_pa core_op_v in_op_v sh_op_v
+
+* GLOBAL THRESHOLD
+* As in the chain bench, vth is set 150 e- above the baseline of the operating point.
+let vth_gain = (v(xdut.sh) + 150*50u)/v(vdd)
+alter @eth[gain] = $&vth_gain
 alter @vdd[dc] = 0
 alter @vddd[dc] = 0
-alter @vbl[dc] = 0
-alter @vth[dc] = 0
 
 * RAMP
-save v(vdd) v(in) v(xdut.sh) v(xdut.por) v(xdut.xbias.nr) v(ramp_end)
+save v(vdd) v(in) v(xdut.sh) v(xdut.por) v(xdut.xshaper.fast) v(xdut.xshaper.out1) v(xdut.xcsa.g)
++ v(xdut.hold) v(hit) v(peak) v(rst) v(ramp_end) v(photon_at) v(xdut.xbias.nr)
 + v(xdut.ib_csa) v(xdut.ib_shaper) v(xdut.ib_disc) v(xdut.ib_tdac) v(xdut.ib_stretcher) v(xdut.ib_buffer)
 run
-let ramp_end = v(ramp_end)[0]
-let last = length(time) - 1
-
-* BIAS SETTLING
-* The drop on R1 is the core current itself, held to 1%. Each ib_* port sits on its block's
-* diode, where 1 mV is 1% of the current or less (gm/ID 3 to 10).
-let core = v(xdut.xbias.nr)
-let out = abs(core - core[last]) gt 0.01 * abs(core[last])
-foreach node ib_csa ib_shaper ib_disc ib_tdac ib_stretcher ib_buffer
-  let port = v(xdut.$node)
-  let out = out + (abs(port - port[last]) gt 1m)
-end
-let moving = time * (out gt 0)
-let settle = vecmax(moving) - ramp_end
-let time_us = 0.5 * (settle + abs(settle)) * 1e6
-print time_us
-
-* POR
-let high = time * (v(xdut.por) gt 0.5 * v(vdd))
-let por_us = (vecmax(high) - ramp_end) * 1e6
-print por_us
-
-* READINESS
-* ready_us is printed only when the operating point's bias agrees with the end of the
-* transient, and the CSA input and shaped baseline end inside 1 mV of that point.
-let core_error = abs(core[last] / $core_op - 1)
-let in_off = abs(v(in) - $in_op)
-let sh_off = abs(v(xdut.sh) - $sh_op)
-let in_end_mv = in_off[last] * 1e3
-let sh_end_mv = sh_off[last] * 1e3
-print in_end_mv sh_end_mv
-let run_us = (time[last] - ramp_end) * 1e6
-if core_error gt 0.01
-  echo "ready_us not measured: the operating point and the transient disagree on the bias"
-else
-  if in_off[last] gt 1m or sh_off[last] gt 1m
-    echo "ready_us not measured: not inside 1 mV within $&run_us us of the ramp end"
-  else
-    let away = time * ((in_off gt 1m) + (sh_off gt 1m) gt 0)
-    let wait = vecmax(away) - ramp_end
-    let ready_us = 0.5 * (wait + abs(wait)) * 1e6
-    print ready_us
-  end
-end
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vdd) v(in) v(xdut.sh) v(xdut.por) v(xdut.xshaper.fast) v(xdut.xshaper.out1) v(xdut.xcsa.g)
++ v(xdut.hold) v(hit) v(peak) v(rst) v(ramp_end) v(photon_at) v(xdut.xbias.nr)
++ v(xdut.ib_csa) v(xdut.ib_shaper) v(xdut.ib_disc) v(xdut.ib_tdac) v(xdut.ib_stretcher) v(xdut.ib_buffer)
 .endc
 .end

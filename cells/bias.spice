@@ -39,48 +39,19 @@ XMK5 ib_stretcher nc no5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2
 XMO6 no6 na vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMK6 ib_buffer nc no6 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* POWER-ON DELAY
-* The delay capacitor is charged by the supply detector's margin. The branch MLD-RL carries
-* (vdd - VSG)/RL, at most 2 uA, and MLM returns a quarter of it against a quarter of the
-* 1 uA threshold in MCS. The node rises only once vdd exceeds VSG(MLD) + 1 uA * RL, and the
-* PTAT drop on RL cancels the temperature drift of VSG. While the core is still weak the
-* margin is a quarter of a small current, so the delay cannot run out early on a slow ramp.
-XMLD1 ny ny vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ four units against MLM
-XMLD2 ny ny vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XMLD3 ny ny vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XMLD4 ny ny vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XRL ny nx vss sky130_fd_pr__res_high_po_0p35 l=800
-XMLS1 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA in eight units, twice the threshold, so mismatch cannot hold por at full supply
-XMLS2 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLS3 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLS4 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLS5 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLS6 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLS7 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLS8 nx nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLM nh ny vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XMCS nd nl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.25 uA threshold
-XCD nd vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XMDK nh ne vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper after release
-
-* LOW-SUPPLY HOLD
-* Below a volt every device leaks, and on a slow ramp at 60 C the pull-ups could charge nd and
-* set the keeper. ns follows vdd until the core runs, so it opens the pull-ups' series switch
-* and drives a low-VT reset.
-XMDS nd ns nh vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMDR nd ns vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* DETECTOR SWITCH-OFF
-* The sinks are switched at their gates, so na gets back no gate charge when they stop.
-XMLP nl ne na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follows na while por is pending
-XMLQ nl nf na vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal area, so the two injections cancel
-XMLG nl nf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ grounded after release
+* POWER-ON TIMER
+* A copy of the core current, about 10 nA, charges the timer capacitor from the moment the core
+* runs, so por holds for about 100 us after the core starts, which covers a 100 us ramp. There is
+* no latch: at DC the capacitor sits at vdd and por is low.
+XMTA ta1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, 1/50 of MP2
+XMTB ta pb ta1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCT ta vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
 * SCHMITT TRIGGER
-XMT1 nt1 nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT2 ne nd nt1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT3 ne nd nt2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT4 nt2 nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT1 nt1 ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT2 ne ta nt1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT3 ne ta nt2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT4 nt2 ta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMT5 nt1 ne vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMT6 nt2 ne vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -17,7 +17,15 @@ XCf out in sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit cap, 20 fF
 XMf in g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit reset device, gm/ID above 25 at pA
 XMs g g vrep out sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=42.32 ps=55.48 $ VSG near 0 at 2 nA, so VSD(Mf) is about 50 mV at 5 pA at tt
 XMis g nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA into Ms; W 0.42 at L 20 is a broken ss bin
-XMpor g por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ power-on: common gate low, Mf fully on
+XMpor g rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ power-on: common gate low, Mf fully on, released by the ramp on rel
+
+* RELEASE OF THE COMMON GATE
+* After por the gate of the pull-down ramps down at a few mV/us, so its current, and with it the
+* current of Mf, falls slowly through weak inversion and Mf keeps removing its own channel charge
+* from the input. A fast release leaves that charge on Cf and strands the CSA at 0 pA.
+XMrc por por rel vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charges rel to a VT below por
+XMrs rel nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA, as MIs
+XCrel rel vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.35 pF
 
 * POLE-ZERO REPLICA
 XMz0 pz g out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -39,21 +39,36 @@ XMpuo vref2 pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4
 XCb vref2 vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF hold of the stage-2 reference
 
 * FAST MODE UNDER POR
-* por adds tail current and closes 1:1 output paths beside the 1:40 ones. When open, each path's
-* inner node is pulled to the far rail, so its switch on vref2 sees a reverse VGS and leaks fA,
-* far below the 25 pA that the holder works with.
-XMbf tbf vbw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 300 nA more tail, loop near 0.5 MHz
-XMsf tb porb tbf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMnbf nbf nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 1:1 pull-down
-XMsn vref2 por nbf vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMkn nbf por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds nbf high when open
-XMnaf puf na vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 1:1 pull-up
-XMpuf puf puf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpufo pfo puf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsp vref2 porb pfo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMkp pfo porb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds pfo low when open
-XMip porb por vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMin porb por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The fast mode adds tail current to the holder's own pair, and the 1:40 outputs stay the only
+* path into vref2, so the loop settles near the offset it has in normal operation. When the fast mode
+* ends, the extra tail decays over about 100 us, so the loop follows what is left of the CSA's
+* settling. A standard-VT tail is off at DC. As the tail falls, the gates of the PMOS return
+* mirror give up their charge through it into vref2, too late for the slowed loop to correct.
+* The capacitor on nb sends about the same charge out through the pull-down mirror.
+XMtn nbs nd vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=7.38 ps=7.38 $ 4 uA
+XMtm nbd fast nbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtd nbd nbd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ reference of the extra tail
+XMtk nbd fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the reference off after the fast mode
+XMts vbf fast nbd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the tail gate to its reference
+XMtc vbf vbw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 nA, ramps the tail gate up afterwards
+XCtg vbf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about 2 mV/us
+XMbf tb vbf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA more tail, about 80 nA out of the 1:40 paths
+XCnb nb vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF, balances the charge of the pull-up mirror
+
+* END OF THE FAST MODE
+* While the common gate is low, the Mz array ties the CSA output to the virtual ground and stage 1
+* sits at a wrong level, so the fast mode holds on after por until the CSA has released its gate.
+* A copy of the 2 nA tail charges the timer from the fall of por.
+XMfr tf por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the timer under por
+XMfc tf vbw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 nA
+XCt tf vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+XMfk tf fast vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds tf at vdd once the fast mode has ended
+XMst1 nf1 tf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Schmitt trigger, fast high while tf is low
+XMst2 fast tf nf1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMst3 fast tf nf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMst4 nf2 tf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMst5 nf1 fast vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMst6 nf2 fast vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BIAS
 XMpd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA reference from bias

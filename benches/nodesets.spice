@@ -1,0 +1,13 @@
+* OPERATING POINT
+* The baseline holder and the common gate run on nA, the filtered source gates hang on GOhm, and
+* the bias core also has a state with no current, so Newton needs guesses. The CSA input level
+* follows the corner's supply, from 0.97 V at ss_cold to 1.38 V at ff_hot, and so does the load
+* gate of the CSA and stage 1, from 0.58 V to 0.89 V.
+.param in_guess={1.16 + (vdd - 1.8)*2.1}
+.param vbp_guess={0.75 + (vdd - 1.8)*1.55}
+.nodeset v(xdut.xbias.na)=0.57 v(xdut.xbias.ns)=0 v(xdut.por)=0
+.nodeset v(xdut.xcsa.ndf)=0.77 v(xdut.xshaper.ndf)=0.77 v(xdut.xcsa.vbpf)={vbp_guess} v(xdut.xshaper.vbpf)={vbp_guess}
+.nodeset v(in)={in_guess} v(xdut.out)={in_guess + 0.05} v(xdut.pz)={in_guess} v(xdut.xcsa.g)={in_guess - 0.11}
+.nodeset v(xdut.xshaper.vref2)={(0.25 + 5.7*in_guess)/6.7} v(xdut.sh)=0.25
+* The power-on timers have run out at DC, so their capacitors sit at a rail.
+.nodeset v(xdut.xbias.ta)={vdd} v(xdut.xcsa.rel)=0 v(xdut.xshaper.tf)={vdd} v(xdut.xshaper.vbf)={vdd}
