@@ -11,6 +11,8 @@
 .option method=gear
 
 * OPERATING POINT
+* The startup bench starts Newton from the same guesses, so its ramp can show that they lead
+* to the state a chip reaches.
 .include nodesets.spice
 
 Vdd vdd 0 {vdd}
