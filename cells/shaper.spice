@@ -34,8 +34,8 @@ XMna na na vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 nf=4 ad=5.8 as=5.8 pd=42.32
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMnbo vref2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/40 pull-down, area for offset
 XMnao pu na vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/40 pull-up
-XMpu pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so DIBL does not skew the 25 pA mirror
-XMpuo vref2 pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpu pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard VT, so pu sits near vref2 and both NMOS outputs see about the same VDS
+XMpuo vref2 pu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCb vref2 vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF hold of the stage-2 reference
 
 * FAST MODE UNDER POR

@@ -207,9 +207,10 @@ The first read-back stage (1 uA, 0.5 pF Miller capacitor) oscillated at about 1.
 pulse had been held. Its loop, cut at the gate of XM1 in the read state, had -55 deg of phase
 margin (scratch copy of ``benches/stability/stretcher.sp`` with the cut moved to ``inp``). With
 3 uA in the second stage and a 2 pF Miller capacitor, switched off chg while armed, the margin is
-49 deg at 1.4 MHz at tt, and the tracking loop keeps 61 deg
-(``signoff sim signoff/faixel.toml stability --corner tt``). The read loop has no deck in
-``benches/stability/`` yet.
+49 deg at 1.4 MHz at tt, 51 deg at ss_cold and 49 deg at ff_hot in the same scratch copy. The
+tracking loop keeps 61 deg at tt, 70 deg at ss_cold and 57 deg at ff_hot
+(``signoff sim signoff/faixel.toml stability --corner tt,ss_cold,ff_hot``). The read loop has no
+deck in ``benches/stability/`` yet, so the stability row does not see it.
 
 Peak flag without its value
 ---------------------------
@@ -242,7 +243,11 @@ the first 274 e- photon was armed and dropped at a 5 ns step, and held at 20 ns.
 Fix: each latch node is now a 35 fF MIM that is set and cleared at full strength and kept in
 between by a keeper of 50 nA (high) or 5 nA (low). A keeper that weak cannot carry the node
 across in one step, so the implicit step has one solution. The chain bench runs the photon
-sequence at 2, 5 and 20 ns.
+sequence at 2, 5 and 20 ns. In ``signoff sim signoff/faixel.toml chain --corner ff_hot`` every
+photon is held and flagged at all three steps, and the held values (274, 8400, 840, 1616 and
+274 e-) are 13.63, 423.48, 41.72, 81.47 and 13.63 mV above the baseline at 5 ns, and within
+0.3 mV of those at 2 and 20 ns. At tt (``--corner tt``) they are 12.21, 395.04, 39.14, 75.57
+and 11.93 mV at 5 ns and within 0.2 mV at 20 ns.
 
 Settling of the read-back output
 --------------------------------
@@ -319,3 +324,25 @@ its new level (0.3 to 0.6 V under it). We tried node sets of the gate from 0.11 
 input, with the CSA output and the input replica set as well, more Newton and stepping iterations,
 and the body of Ms on its own source. Each mended some runs and broke others. The decks of the
 noise and pz benches set the gate 0.7 V under the input, which converges at tt, ff_hot and 60 C.
+
+Held error over mismatch
+------------------------
+
+Seeds 1 to 8 of the chain deck at tt (run by hand from the deck of
+``signoff sim signoff/faixel.toml chain --corner tt`` with the sample switch on and the arm
+and peak latches of the previous entry at 10 fF) gave these held errors on the bus, against the
+bus reading of the shaped peak:
+
+- 274 e-: +0.06, -0.16, -1.00, -0.34 and -0.02 mV on seeds 1, 2, 3, 6 and 8 (0.48 mV rms with
+  seed 3, 0.19 mV without it). Seed 3 fires hit at the top of the pulse at its untrimmed code,
+  and the edge of the discriminator kicks sh by -3.6 mV and then +1.6 mV, which the bus reading
+  in probe mode follows. The hold node itself is within 0.1 mV of the flat peak there.
+- 1616 e-: -0.35 to -0.45 mV on every measured seed, a gain error of about 0.5% from the
+  tracking lag.
+- Seed 7 never fires at its untrimmed code. Seeds 4 and 5 reach no operating point without the
+  transient fallback and are refused.
+
+Seed 6 fails the reset checks of the function case: after rst, hold sits at VBL plus the
+stretcher offset (about 5 mV on that seed), because the store is clamped to VBL and the read-back
+adds the offset back. A photon read against the bus reading of sh is free of it, an empty pixel
+read against VBL is not.
