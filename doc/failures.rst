@@ -254,3 +254,25 @@ over a window that began 1 us after the peak, all of it settling. The window now
 after the peak and reads 0.0005%. For the same reason the pile-up case of the chain bench
 compares the final held value with the shaped peak of the first pulse, not with hold just
 before the second photon, which was still settling and gave a shift of 42 mV at tt.
+
+Held error over mismatch
+------------------------
+
+Seeds 1 to 8 of the chain deck at tt (run by hand from the deck of
+``signoff sim signoff/faixel.toml chain --corner tt`` with the sample switch on and the arm
+and peak latches of the previous entry at 10 fF) gave these held errors on the bus, against the
+bus reading of the shaped peak:
+
+- 274 e-: +0.06, -0.16, -1.00, -0.34 and -0.02 mV on seeds 1, 2, 3, 6 and 8 (0.48 mV rms with
+  seed 3, 0.19 mV without it). Seed 3 fires hit at the top of the pulse at its untrimmed code,
+  and the edge of the discriminator kicks sh by -3.6 mV and then +1.6 mV, which the bus reading
+  in probe mode follows. The hold node itself is within 0.1 mV of the flat peak there.
+- 1616 e-: -0.35 to -0.45 mV on every measured seed, a gain error of about 0.5% from the
+  tracking lag.
+- Seed 7 never fires at its untrimmed code. Seeds 4 and 5 reach no operating point without the
+  transient fallback and are refused.
+
+Seed 6 fails the reset checks of the function case: after rst, hold sits at VBL plus the
+stretcher offset (about 5 mV on that seed), because the store is clamped to VBL and the read-back
+adds the offset back. A photon read against the bus reading of sh is free of it, an empty pixel
+read against VBL is not.
