@@ -207,9 +207,10 @@ The first read-back stage (1 uA, 0.5 pF Miller capacitor) oscillated at about 1.
 pulse had been held. Its loop, cut at the gate of XM1 in the read state, had -55 deg of phase
 margin (scratch copy of ``benches/stability/stretcher.sp`` with the cut moved to ``inp``). With
 3 uA in the second stage and a 2 pF Miller capacitor, switched off chg while armed, the margin is
-49 deg at 1.4 MHz at tt, and the tracking loop keeps 61 deg
-(``signoff sim signoff/faixel.toml stability --corner tt``). The read loop has no deck in
-``benches/stability/`` yet.
+49 deg at 1.4 MHz at tt, 51 deg at ss_cold and 49 deg at ff_hot in the same scratch copy. The
+tracking loop keeps 61 deg at tt, 70 deg at ss_cold and 57 deg at ff_hot
+(``signoff sim signoff/faixel.toml stability --corner tt,ss_cold,ff_hot``). The read loop has no
+deck in ``benches/stability/`` yet, so the stability row does not see it.
 
 Peak flag without its value
 ---------------------------
