@@ -243,7 +243,11 @@ the first 274 e- photon was armed and dropped at a 5 ns step, and held at 20 ns.
 Fix: each latch node is now a 35 fF MIM that is set and cleared at full strength and kept in
 between by a keeper of 50 nA (high) or 5 nA (low). A keeper that weak cannot carry the node
 across in one step, so the implicit step has one solution. The chain bench runs the photon
-sequence at 2, 5 and 20 ns.
+sequence at 2, 5 and 20 ns. In ``signoff sim signoff/faixel.toml chain --corner ff_hot`` every
+photon is held and flagged at all three steps, and the held values (274, 8400, 840, 1616 and
+274 e-) are 13.63, 423.48, 41.72, 81.47 and 13.63 mV above the baseline at 5 ns, and within
+0.3 mV of those at 2 and 20 ns. At tt (``--corner tt``) they are 12.21, 395.04, 39.14, 75.57
+and 11.93 mV at 5 ns and within 0.2 mV at 20 ns.
 
 Settling of the read-back output
 --------------------------------
