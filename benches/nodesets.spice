@@ -9,5 +9,6 @@
 .nodeset v(xdut.xcsa.ndf)=0.77 v(xdut.xshaper.ndf)=0.77 v(xdut.xcsa.vbpf)={vbp_guess} v(xdut.xshaper.vbpf)={vbp_guess}
 * The common gate of the standard-VT reset devices sits 0.3 to 0.6 V under the input.
 .nodeset v(in)={in_guess} v(xdut.out)={in_guess + 0.05} v(xdut.pz)={in_guess} v(xdut.xcsa.g)={in_guess - 0.7}
+.nodeset v(xdut.xcsa.gset)={in_guess - 0.7} v(xdut.xcsa.gtail)={in_guess - 0.1} v(xdut.xcsa.gmir)=0.5
 .nodeset v(xdut.xshaper.vref2)={(0.25 + 5.7*in_guess)/6.7} v(xdut.sh)=0.25
 

@@ -15,8 +15,17 @@ XMp2 out vcp pc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * FEEDBACK
 XCf in out sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit cap, 20 fF
 XMf in g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68 $ W/L 0.07 at 6.25 times the area of a 0.42 x 6 unit, against the spread of Mf and the Mz
-XMs g g vrep out sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ wide and short, so its VSG at 2 nA is 140 to 180 mV under Mf's at 5 pA
-XMis g nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA into Ms; W 0.42 at L 20 is a broken ss bin
+XMs gset gset vrep out sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ wide and short, so its VSG at 2 nA is 140 to 180 mV under Mf's at 5 pA
+XMis gset nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA into Ms; W 0.42 at L 20 is a broken ss bin
+
+* COMMON GATE BUFFER
+* The Mz gates hold about 1600 um2 on the CSA output, which Ms alone would let the gate follow
+* for 100 us after a photon. A unity-gain OTA copies the Ms level onto the gate within about 1 us.
+XMgt gtail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA tail, copy of the reference
+XMga gmir gset gtail gtail sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, 16 um2 against offset
+XMgb g g gtail gtail sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMgc gmir gmir vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long against the drain swing of the output side
+XMgd g gmir vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpor g por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ power-on: common gate low, Mf fully on
 
 * POLE-ZERO REPLICA
@@ -258,4 +267,5 @@ XCfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vdd
 Cwin in vss 5f $ wire load estimate
 Cwout out vss 10f $ wire load estimate
 Cwg g vss 5f $ wire load estimate
+Cwgset gset vss 2f $ wire load estimate
 .ends csa
