@@ -16,7 +16,6 @@ XMp2 out vcp pc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XCf in out sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit cap, 20 fF
 XMf in g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68 $ W/L 0.07 at 6.25 times the area of a 0.42 x 6 unit, against the spread of Mf and the Mz
 XMs gset gset vrep out sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ wide and short, so its VSG at 2 nA is 140 to 180 mV under Mf's at 5 pA
-XCgs gset vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, so the body of Ms on the output moves gset by a few mV only
 XMis gset nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA into Ms; W 0.42 at L 20 is a broken ss bin
 
 * COMMON GATE BUFFER
