@@ -319,3 +319,56 @@ its new level (0.3 to 0.6 V under it). We tried node sets of the gate from 0.11 
 input, with the CSA output and the input replica set as well, more Newton and stepping iterations,
 and the body of Ms on its own source. Each mended some runs and broke others. The decks of the
 noise and pz benches set the gate 0.7 V under the input, which converges at tt, ff_hot and 60 C.
+
+Common gate following the CSA output
+------------------------------------
+
+With the standard-VT Mf and Mz at W/L 1.05/15 the 100 Mz gates hold about 1600 um2 on the
+common gate, mostly coupled to the CSA output. Ms at 2 nA drives the gate through about
+10 MOhm, so after a photon the gate followed the output and relaxed over 100 to 200 us. Mf's
+VSG then stayed where it was, Mf carried little more than the leakage, and the output climbed
+from photon to photon. ``signoff sim signoff/faixel.toml linearity --corner tt`` gave 2.03% of
+full scale.
+
+Fix: Ms now sets its own node (``gset``) and a unity-gain OTA copies it onto the gate. The OTA
+has a 1 uA tail copied from the CSA reference, an lvt PMOS pair in its own n-well and an NMOS
+mirror. The gate load is its compensation. The pair is lvt because a standard-VT pair starved
+the tail at ss_cold (in a scratch copy of the ss_cold linearity deck the op sat with the input
+at 0.63 V and the tail 60 mV under vdd). In the tt pz bench at 0 pA (``pz --corner tt --at
+ileak=0``, scratch copy saving the gate) the gate still jumps about 50 mV with the output but is
+back within 4 us. A 2 pF capacitor on ``gset`` was tried against the body coupling of Ms, which
+moves ``gset`` by about 40 mV. It cost linearity (0.72% at tt against 0.32%), so it was dropped.
+
+Results (schematic, ``signoff sim signoff/faixel.toml BENCH --corner C --samples 0``):
+
+=========================  ==========  =====================================
+Bench and setting          Corner      Result
+=========================  ==========  =====================================
+linearity                  tt          0.32% of full scale
+linearity                  ff_hot      0.70% of full scale
+pz, 0 and 20 pA            tt          undershoot 0.002% and 0, converged
+pz, 0 and 20 pA            ff_hot      undershoot 0.06% and 0, converged
+stability                  tt          CSA 140.5 deg, worst 54.2 deg (stage 2)
+power                      tt          272.2 uW
+noise, 60 C                tt          VSD(Mf) 163 mV, ENC 24.9 e-
+=========================  ==========  =====================================
+
+The ff_hot pz figures and the stability, power and noise figures were taken with the 2 pF
+capacitor still in place. The OTA adds 1 uA, so power does not depend on it.
+
+Still open:
+
+- The linearity bench at ss_cold falls back to the transient operating point (CSA input at
+  0.63 V, 1.1 nA of anode current) and gives no figure. A scratch ngspice run of the same
+  ss_cold deck converges to the right state (input 0.92 V, gate 0.344 V, VSD(Mf) 139 mV), so
+  the bench's ngspice settings decide it.
+- The noise bench at tt and -20 C falls back to the transient operating point, as before.
+- The shaped peak of 8400 e- still falls with leakage: 400.0 to 383.4 mV from 0 to 20 pA at
+  tt, and 415.7 to 340.6 mV at ff_hot. The gate now returns within a few us and ``gset`` moves
+  by a few mV, so the common gate is not the cause. The shaper's input carries 100 times the
+  leakage, which is the next suspect.
+
+The power-on pull-down still overrides the gate, because the OTA sources at most its 1 uA
+tail into XMpor. After por falls the gate slews up at about 1 uA over the Mz gate load (near
+50 mV/us), much faster than through Ms alone. If the input must be released more slowly, the
+pull-down must also hold the OTA (its tail or ``gset``) and let go gradually.
