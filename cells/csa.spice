@@ -20,7 +20,9 @@ XMis gset nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68
 
 * COMMON GATE BUFFER
 * The Mz gates hold about 1600 um2 on the CSA output, which Ms alone would let the gate follow
-* for 100 us after a photon. A unity-gain OTA copies the Ms level onto the gate within about 1 us.
+* for 100 us after a photon. A unity-gain OTA copies the Ms level onto the gate, and its load is
+* its compensation. It brings the gate back within a few us (pz bench at tt, schematic).
+* XMpor still wins because the OTA sources at most its 1 uA tail.
 XMgt gtail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA tail, copy of the reference
 XMga gmir gset gtail gtail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for the tail headroom at ss_cold, 16 um2 against offset
 XMgb g g gtail gtail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
