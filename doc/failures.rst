@@ -341,20 +341,19 @@ moves ``gset`` by about 40 mV. It cost linearity (0.72% at tt against 0.32%), so
 
 Results (schematic, ``signoff sim signoff/faixel.toml BENCH --corner C --samples 0``):
 
-=========================  ==========  =====================================
+=========================  ==========  ===========================================
 Bench and setting          Corner      Result
-=========================  ==========  =====================================
+=========================  ==========  ===========================================
 linearity                  tt          0.32% of full scale
 linearity                  ff_hot      0.70% of full scale
-pz, 0 and 20 pA            tt          undershoot 0.002% and 0, converged
-pz, 0 and 20 pA            ff_hot      undershoot 0.06% and 0, converged
-stability                  tt          CSA 140.5 deg, worst 54.2 deg (stage 2)
+pz, 0, 5 and 20 pA         tt          undershoot 0.002%, 0 and 0, converged
+pz, 0, 5 and 20 pA         ff_hot      undershoot 0.06%, 0 and 0, converged
+stability                  tt          CSA 144.5 deg, worst 54.2 deg (stage 2)
 power                      tt          272.2 uW
-noise, 60 C                tt          VSD(Mf) 163 mV, ENC 24.9 e-
-=========================  ==========  =====================================
+noise, 60 C                tt          VSD(Mf) 163 mV, ENC 25.0 e-
+=========================  ==========  ===========================================
 
-The ff_hot pz figures and the stability, power and noise figures were taken with the 2 pF
-capacitor still in place. The OTA adds 1 uA, so power does not depend on it.
+The ff_hot pz figures at 0 and 20 pA were taken with the 2 pF capacitor still in place.
 
 Still open:
 
@@ -363,8 +362,8 @@ Still open:
   ss_cold deck converges to the right state (input 0.92 V, gate 0.344 V, VSD(Mf) 139 mV), so
   the bench's ngspice settings decide it.
 - The noise bench at tt and -20 C falls back to the transient operating point, as before.
-- The shaped peak of 8400 e- still falls with leakage: 400.0 to 383.4 mV from 0 to 20 pA at
-  tt, and 415.7 to 340.6 mV at ff_hot. The gate now returns within a few us and ``gset`` moves
+- The shaped peak of 8400 e- still falls with leakage: 400.0, 389.8 and 383.4 mV at 0, 5 and
+  20 pA at tt, and 415.7, 377.4 and 340.6 mV at ff_hot. The gate now returns within a few us and ``gset`` moves
   by a few mV, so the common gate is not the cause. The shaper's input carries 100 times the
   leakage, which is the next suspect.
 
