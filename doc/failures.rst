@@ -359,13 +359,13 @@ Still open:
 
 - The linearity bench at ss_cold falls back to the transient operating point (CSA input at
   0.63 V, 1.1 nA of anode current) and gives no figure. A scratch ngspice run of the same
-  ss_cold deck converges to the right state (input 0.92 V, gate 0.344 V, VSD(Mf) 139 mV), so
-  the bench's ngspice settings decide it.
+  ss_cold deck (with the 2 pF capacitor) converges to the right state (input 0.92 V, gate
+  0.344 V, VSD(Mf) 139 mV), so the bench's ngspice settings decide it.
 - The noise bench at tt and -20 C falls back to the transient operating point, as before.
 - The shaped peak of 8400 e- still falls with leakage: 400.0, 389.8 and 383.4 mV at 0, 5 and
-  20 pA at tt, and 415.7, 377.4 and 340.6 mV at ff_hot. The gate now returns within a few us and ``gset`` moves
-  by a few mV, so the common gate is not the cause. The shaper's input carries 100 times the
-  leakage, which is the next suspect.
+  20 pA at tt, and 415.7, 377.4 and 340.6 mV at ff_hot. With the 2 pF capacitor, which held
+  ``gset`` within 3 mV, the fall at tt was 397.3 to 377.9 mV, so the common gate is not the
+  cause. The shaper's input carries 100 times the leakage, which is the next suspect.
 
 The power-on pull-down still overrides the gate, because the OTA sources at most its 1 uA
 tail into XMpor. After por falls the gate slews up at about 1 uA over the Mz gate load (near
