@@ -361,7 +361,8 @@ Still open:
   0.63 V, 1.1 nA of anode current) and gives no figure. A scratch ngspice run of the same
   ss_cold deck (with the 2 pF capacitor) converges to the right state (input 0.92 V, gate
   0.344 V, VSD(Mf) 139 mV), so the bench's ngspice settings decide it.
-- The noise bench at tt and -20 C falls back to the transient operating point, as before.
+- The noise bench at tt and -20 C and the pz bench at ss_cold (5 and 20 pA) fall back to the
+  transient operating point, as before.
 - The shaped peak of 8400 e- still falls with leakage: 400.0, 389.8 and 383.4 mV at 0, 5 and
   20 pA at tt, and 415.7, 377.4 and 340.6 mV at ff_hot. With the 2 pF capacitor, which held
   ``gset`` within 3 mV, the fall at tt was 397.3 to 377.9 mV, so the common gate is not the
