@@ -399,3 +399,53 @@ The power-on pull-down still overrides the gate, because the OTA sources at most
 tail into XMpor. After por falls the gate slews up at about 1 uA over the Mz gate load (near
 50 mV/us), much faster than through Ms alone. If the input must be released more slowly, the
 pull-down must also hold the OTA (its tail or ``gset``) and let go gradually.
+
+Baseline holder offset at the corners
+-------------------------------------
+
+With the first-cut holder the shaped baseline sat 4.9 mV above VBL at tt, 4.1 mV at ss_cold and
+17.5 mV at ff_hot (``baseline_v`` of ``signoff sim signoff/faixel.toml pz --corner
+tt,ss_cold,ff_hot``, schematic). In a scratch operating point at tt the two halves of the holder's
+pair differed by 13%: the 1:40 pull-up copy ran with its drain at 1.63 V and the pull-down copy at
+1.02 V, and the low-VT return mirror ran with 0.17 V on its diode against 0.78 V on its output.
+In weak inversion those drain-voltage effects are a few percent each, and the loop turns a
+current ratio error into n UT times that ratio of input offset.
+
+Fix: the return mirror is a standard-VT PMOS (w 1, l 16), whose diode sits near vref2, so both
+1:40 outputs and both mirror halves see about the same VDS. The same bench gives 0.60, 0.65 and
+0.47 mV at 5 pA, and own row ``baseline`` holds it within 1 mV at 0, 5 and 20 pA. The planted
+fault ``tests/faults/blh_lvt_mirror.patch`` puts the low-VT model back on that mirror, which moves
+the baseline 3.9 mV at tt and 10.6 mV at ff_hot in the same bench.
+
+Threshold centring
+------------------
+
+The trim bench held vth at VBL + 7.5 mV, so the baseline offset went into every trip point.
+The bench now sets vth 150 e- above the shaped baseline of the nominal channel at the same corner
+(the sample's own header with mismatch switched off), once for every seed, as a chip test sets
+the global threshold once per chip. A seed whose threshold lies under the baseline at code 8 is
+searched from the first code at which hit is low at rest. The 274 e- photon is then fired at the
+chosen code and judged by one hit, one flag and the held value within 20%.
+
+With the first-cut stretcher, ``signoff sim signoff/faixel.toml trim --corner tt --samples 16``
+gave a mean untrimmed trip point of 150.0 e-, 80.3 e- rms before trim and 10.8 e- rms after trim
+on all 16 seeds, and held the small photon on 12 of 16 seeds (held error -2.2 to +4.7 mV).
+
+Operating point of the trim search
+----------------------------------
+
+Seeded with no guesses, the trim search's own operating point converged at ss_cold on the
+mismatch seeds but not on the nominal channel, and on one ff_hot seed it found the CSA input at
+the rail (``signoff sim signoff/faixel.toml trim --corner ss_cold,ff_hot --samples 2``). The
+nominal channel now starts from the benches' node set guesses (``benches/nodesets.spice``), and
+each seed from the nominal channel's operating point.
+
+Open: pole-zero residue and gain against leakage
+------------------------------------------------
+
+With the common-gate buffer in place the undershoot after 8400 e- is 0 at every corner and
+leakage, but the signed residue shows a slow positive tail that grows with leakage: -0.12%,
+-0.51% and -1.44% of the peak at 0, 5 and 20 pA at tt, and down to -3.9% at ff_hot at 20 pA.
+The shaped peak falls with leakage at the same time, from 400 to 383 mV at tt and from 426 to
+361 mV at ff_hot (``signoff sim signoff/faixel.toml pz --corner tt,ss_cold,ff_hot``, schematic).
+Without the buffer the residue was under 0.3% but the peak fell as well. The cause is not found.
