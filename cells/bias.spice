@@ -46,6 +46,7 @@ XMK6 ib_buffer nc no6 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32
 XMTA ta1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, 1/50 of MP2
 XMTB ta pb ta1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCT ta vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XMTK vdd nf ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds ta above the trigger once por has fallen, so Newton cannot wander back
 
 * SCHMITT TRIGGER
 XMT1 nt1 ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -182,3 +182,89 @@ Open failures
   pull-up in the bias was tried: near 0.5 uA it held the kick on and doubled the power, and near
   0.1 uA the ff_hot -20 C point still fell back to a transient operating point, so it was taken
   back.
+
+Channel stranded after power-up
+-------------------------------
+
+In ``signoff sim ... startup`` at 0 pA, por fell 3.4 us after a 1 us ramp at tt (5.6 us at
+ss_cold). The 5 pF filter capacitors hang on the 1 uA diodes through the bypass, so the fold sink
+gate was still charging, and the load gate of the CSA and of stage 1 had followed vdd up through
+its capacitor: the NMOS bypass cannot pull it down while the bias is still rising, so the load
+stayed off. The common gate then snapped up with the input replica, Mf turned off, and at 0 pA
+the input stayed 365 mV (tt) to 737 mV (ss_cold) from its operating point.
+
+Fix, in three parts:
+
+- por comes from a timer without a latch. A 10 nA copy of the core current charges 1 pF from the
+  moment the core runs, so por falls 115 us after a 1 us ramp at tt, 177 us at ss_cold and 75 us
+  at ff_hot, and 27 us after a 100 us ramp at ff_hot.
+- The pull-down of the common gate is released by a ramp on its gate (2 nA into 0.35 pF). Its
+  current, and the current of Mf with it, falls through weak inversion over about 200 us, so Mf
+  keeps taking its own channel charge off the input. The CSA input then ends within 0.1 mV of
+  its operating point at tt, also with standard-VT reset devices (a scratch copy of the cells).
+- The fast mode of the baseline holder ends on a second timer in the shaper, 225 us after por
+  at tt and 407 us at ss_cold, once the gate is within a few mV of its final level.
+
+With this, ``signoff sim ... startup --corner tt`` gives ready_us of 358 to 397 us at 0 and 5 pA
+for both ramps, and the photon after it is shaped, held and flagged.
+
+Fast mode of the baseline holder
+--------------------------------
+
+Two faults of the first fast mode showed in scratch ramp decks of the channel:
+
+- It oscillated at about 150 kHz at tt and ff_hot (sh swinging 0.1 to 0.45 V), also with a
+  third of its tail current. The 1:1 paths take their gate from the holder's 40 um x 16 um mirror
+  diodes, whose pole sits near 20 kHz, under the loop's crossover at any tail current.
+- Ending it moved sh by 19 mV at tt, relaxing with the normal loop's 2 ms. When the tail current
+  falls, the gates of the PMOS return mirror give their charge to vref2 through that mirror
+  after the slowed loop can correct it.
+
+Fix: the fast mode only adds 4 uA of standard-VT tail to the holder's pair, so the 1:40 paths
+stay the only outputs and the loop stays below the mirror poles. At its end the tail gate ramps
+up at 2 mV/us and the tail decays over about 100 us. An 8 pF capacitor on nb sends the same
+charge through the pull-down mirror. At tt sh then ends 0.4 mV from its operating point; with
+4 pF it ended 7 mV off.
+
+Operating point at ss_cold
+--------------------------
+
+The ss_cold runs of pz at 20 pA, linearity and chain reached no operating point without the
+transient fallback. In scratch operating-point decks at ss_cold, 20 pA:
+
+- With por tied low in place of the supply detector, Newton converged. The detector's keeper
+  held a second DC state (por pending, nd low), which the transient fallback landed in.
+- With node sets pointing at the zero-current core, the low common gate, the railed baseline
+  holder and the undischarged filter gates, Newton (at reltol 1e-4) found the same single point
+  every time. None of these loops has a second solution.
+
+Fix: the timer above has no latch, and at DC its capacitor sits at vdd. The first version of the
+new timers then failed Newton at tt and ff_hot: a node charged by nA has almost no conductance, so
+Newton wandered through the Schmitt trigger and turned the fast mode on. A keeper that only holds
+the shaper's timer at vdd once the fast mode has ended, and node sets on the timer capacitors,
+let every point of the three corners at 0, 5 and 20 pA converge. A PMOS keeper that pulled the
+bias timer to vdd kicked the core through the timer's current source, which left saturation, and
+stretched the bias settling time to 116 us, also at L = 20. An NMOS follower from nf now holds the
+timer only about a threshold under vdd, so the source stays saturated (3.1 us at tt), and the one
+seed of the trim bench that still fell back (tt sample 16) converges with it. ``signoff sim ... pz
+--corner ss_cold --at ileak=20p``, ``... linearity --corner ss_cold`` and ``... chain --corner
+ss_cold`` now give their figures.
+
+Readiness at ss_cold and ff_hot
+-------------------------------
+
+``signoff sim ... startup`` reaches readiness at tt only. The sequence itself settles within
+1 ms at every corner (settle_us, the CSA input and sh within 1 mV of their own level before the
+photon, is 770 us at ss_cold), and the photon after it is shaped, held and flagged at every
+corner, but the end state differs from the operating point:
+
+- At ss_cold the CSA input ends 3.3 mV from its operating point. At DC the filtered gate of the
+  fold sink sits 2.2 mV under its diode. The pseudo-resistor there carries 1.56 fA, exactly the
+  benches' gmin of 1e-15 S times 0.78 V on the two junctions of the node, and cold it is about
+  1.4 TOhm. After the bypass the ramp holds the diode level on 5 pF, as a chip would, so the
+  operating point of every ss_cold bench is off by this simulator current.
+- At ff_hot sh ends 6 mV below its operating point, and the normal holder closes the rest with
+  its 2 ms time constant. At DC the holder's baseline sits 17.5 mV above VBL at 60 C, because
+  the PMOS return mirror gives 59 pA for the 42 pA of Mnao, while the fast mode settles near
+  8 mV. The first fast mode hid part of this: its lvt tail switch, off at VGS = 0, leaked about
+  0.4 nA of extra tail at ff_hot, which kept the DC baseline at 8 mV above VBL.
