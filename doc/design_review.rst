@@ -101,3 +101,112 @@ fix taken into the design, and the test or run that covers it. Status is that of
      - Ms sits on its own decoupled replica of the input level, outside the signal path.
      - ``pz`` at 20 pA includes the common gate.
      - 0% at tt and ff_hot
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its measured figures (one whole ``.ci/run``, a supply-ramp run at
+tt, and pulse sequences at tt), and the revised plan by a fresh reading of the plan and the
+cells. Status is that of the runs named in ``README.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 12
+     - After a 1 us ramp at 0 pA por fell at 3.4 us with the CSA input 0.43 V low, the common
+       gate rose above the CSA output and the input never came back.
+     - high
+     - por from a timer without a latch (75 to 178 us after the ramp), a slow release of the
+       common-gate pull-down, and a second, later end of the holder's fast mode.
+     - ``startup`` at 0 and 5 pA, both ramps, every corner: own rows ``ready`` and
+       ``startup_function``.
+     - STATUS12
+   * - 13
+     - At ss_cold several benches and seeds reached no operating point without the transient
+       fallback.
+     - high
+     - The power-on detector and its keeper were the second DC state; the timer has none, every
+       latch starts with rst high, and the guesses live in ``benches/nodesets.spice``.
+     - every bench and seed at every corner gives its figures.
+     - STATUS13
+   * - 14
+     - Mf left saturation at ff_hot and 60 C and made a third of the noise.
+     - high
+     - Standard-VT Mf, Mz and Ms, VSD(Mf) set by the Ms-to-Mf density ratio.
+     - ``noise`` prints ``vsd_mf_mv`` and each group's share at every corner and both
+       temperatures.
+     - STATUS14
+   * - 15
+     - The untrimmed trip point averaged 15 to 100 e- against 150 e-, and some seeds fell outside
+       the trim range.
+     - high
+     - Baseline holder with a standard-VT return mirror (baseline within 1 mV of VBL); vth set
+       per corner from the nominal channel's baseline; search from the first quiet code.
+     - own rows ``baseline`` and ``threshold_centre``; ``threshold_spread`` on every seed.
+     - STATUS15
+   * - 16
+     - Small pulses failed over mismatch: a flag without its value, a seed that never fired, a
+       seed held 20% high.
+     - high
+     - Two-phase stretcher that reads its store back through the same pair; 274 e- judged at each
+       seed's trimmed code.
+     - own rows ``small_pulse`` (trim bench) and ``small_held_error`` (chain, on the bus).
+     - STATUS16
+   * - 17
+     - Pole-zero undershoot spread of 0.5% rms at 20 pA from one small Mf.
+     - medium
+     - Mf of 6.25 times the gate area at the same W/L, copied by every Mz.
+     - ``pz_undershoot_spread``, ``pz_undershoot_worst`` and ``pz_residue_spread`` over 16 seeds.
+     - STATUS17
+   * - 18
+     - The kit's model gives Mf less noise than 2qI.
+     - medium
+     - Recorded; the model takes 2qI for Mf.
+     - ``benches/mf_noise.sp``, recorded in ``doc/failures.rst``.
+     - about a tenth of 2qI in saturation
+   * - 19
+     - An lvt Mf carries 33 pA at VSG = 0 at ff and 60 C, so VSD collapses.
+     - high
+     - Standard-VT reset devices.
+     - ``noise`` prints VSD(Mf) at every corner and both temperatures.
+     - STATUS19
+   * - 20
+     - During por the Mz tie the CSA output to stage 1's virtual ground, and the fast mode trims
+       stage 2 for that state.
+     - high
+     - The fast mode ends on a second timer after the gate release.
+     - ``startup`` prints stage 1's output, sh and the common gate at each power-on edge.
+     - printed; see finding 12
+   * - 21
+     - A series-parallel Mf copied 100 times would double the transistor count and CI time.
+     - medium
+     - One device per unit at 6.25 times the area.
+     - ``pz_undershoot_worst``; CI time in the closing notes.
+     - STATUS21
+   * - 22
+     - A stretcher at 1 mV rms still fails a 274 e- photon on some seeds.
+     - medium
+     - Held error at most 0.6 mV including its systematic part, measured on the bus.
+     - own row ``small_held_error``.
+     - STATUS22
+   * - 23
+     - The MIMs were written with the top plate on the CSA output.
+     - medium
+     - ``XCf in out`` and ``XCpz<i> pz out``.
+     - LVS of ``csa_core`` (not drawn yet).
+     - fixed in the schematic; LVS pending with the layout
+   * - 24
+     - A photon tracked to its peak was lost after disarming, depending on its history and on the
+       simulator's step.
+     - high
+     - Latches forced at full strength and kept by weak keepers; disarming waits for a settled
+       peak latch.
+     - own rows ``photon_sequence`` (every corner) and ``photon_sequence_step`` (2 and 20 ns).
+     - STATUS24
