@@ -23,7 +23,7 @@ fix taken into the design, and the test or run that covers it. Status is that of
      - Input, follower, OTA and comparator pairs, Mf, Mz and Ms are low-VT PMOS. VBL is 0.25 V.
      - ``linearity`` holds 8400 e- on the hold node and the bus and prints both levels; ``chain``
        prints the node levels of the operating point.
-     - 0.15% at tt, 0.42% at ff_hot; the ss_cold run ends in an ngspice error
+     - 0.32% at tt, 0.03% at ss_cold, 0.65% at ff_hot
    * - 2
      - With Mf and Mz sourcing into two different virtual grounds, their ratio moves 3.9% per mV
        of offset, so a 2 mV offset gives 1.2% undershoot at nominal matching.
@@ -32,7 +32,7 @@ fix taken into the design, and the test or run that covers it. Status is that of
        drains. The stage-1 input device is one of the four CSA input devices.
      - ``pz`` at 0, 5 and 20 pA; ``pz_undershoot_spread`` over 16 seeds; ``pz_offset`` with
        2 mV on the stage-1 input device.
-     - 0% at tt and ff_hot, 0% with the 2 mV offset; ss_cold at 20 pA has no operating point
+     - 0% at every corner and leakage, 0% with the offset run
    * - 3
      - A SPICE diode follows temperature (5 pA becomes 480 pA at 60 C) and GMIN adds 1 pA per
        volt, so the leakage rows test the wrong current.
@@ -40,7 +40,7 @@ fix taken into the design, and the test or run that covers it. Status is that of
      - Detector diode with EG = 0 and XTI = 0, GMIN lowered to 1e-15 S, DC anode current
        printed by every bench that uses the detector.
      - row ``detector_current`` (at most 5% from ileak, 1 pA floor) at every corner.
-     - met at tt and ff_hot, and at ss_cold for 0 and 5 pA
+     - met at every corner
    * - 4
      - The noise of the fold and load current sources, and of their references, is referred to
        the input through gm1 and was missing from the budget.
@@ -55,7 +55,7 @@ fix taken into the design, and the test or run that covers it. Status is that of
      - por from the bias block pulls the common gate low and puts the baseline holder in a fast
        mode.
      - ``startup`` at 0 pA for 1 us and 100 us ramps prints time_us and ready_us.
-     - time_us met; ready_us not reached in 200 us (pending)
+     - time_us met; see finding 12
    * - 6
      - The peak detector loop has a pole at Ic/(n UT Chold), so a small pulse is tracked with
        25 degrees or less of phase margin.
@@ -70,14 +70,14 @@ fix taken into the design, and the test or run that covers it. Status is that of
      - medium
      - ``peak`` comes from the peak detector's own decision.
      - ``chain`` 274 e- case; own row ``small_pulse`` over 16 seeds.
-     - 6 of 16 seeds held and flagged (pending)
+     - 16 of 16 seeds held and flagged at their trimmed codes (trim bench)
    * - 8
      - A stretcher armed by the level of hit re-arms after a reset inside the time over
        threshold, and a pile-up pulse raises a held value under a valid flag.
      - medium
      - Arming on the rising edge of hit while rst and peak are low.
      - ``chain`` cases and own rows ``reset_inside``, ``reset_after``, ``pileup``.
-     - met at tt and ff_hot; ss_cold has no operating point (pending)
+     - reset_after and pileup met; reset_inside open at ff_hot (pending)
    * - 9
      - Between a reset and the next photon the hold node floats, and leakage lifts it above a
        small peak within a fraction of a millisecond at 60 C.
@@ -100,7 +100,7 @@ fix taken into the design, and the test or run that covers it. Status is that of
      - medium
      - Ms sits on its own decoupled replica of the input level, outside the signal path.
      - ``pz`` at 20 pA includes the common gate.
-     - 0% at tt and ff_hot
+     - 0% at every corner
 
 Review of the first cut
 -----------------------
@@ -127,7 +127,7 @@ cells. Status is that of the runs named in ``README.md``.
        common-gate pull-down, and a second, later end of the holder's fast mode.
      - ``startup`` at 0 and 5 pA, both ramps, every corner: own rows ``ready`` and
        ``startup_function``.
-     - STATUS12
+     - startup_function met everywhere; ready open (ends 3 to 4 mV off, pending)
    * - 13
      - At ss_cold several benches and seeds reached no operating point without the transient
        fallback.
@@ -135,14 +135,14 @@ cells. Status is that of the runs named in ``README.md``.
      - The power-on detector and its keeper were the second DC state; the timer has none, every
        latch starts with rst high, and the guesses live in ``benches/nodesets.spice``.
      - every bench and seed at every corner gives its figures.
-     - STATUS13
+     - every bench and seed gives its figures at every corner
    * - 14
      - Mf left saturation at ff_hot and 60 C and made a third of the noise.
      - high
      - Standard-VT Mf, Mz and Ms, VSD(Mf) set by the Ms-to-Mf density ratio.
      - ``noise`` prints ``vsd_mf_mv`` and each group's share at every corner and both
        temperatures.
-     - STATUS14
+     - VSD 139 to 174 mV; ENC 21.6 to 26.2 e-, met
    * - 15
      - The untrimmed trip point averaged 15 to 100 e- against 150 e-, and some seeds fell outside
        the trim range.
@@ -150,7 +150,7 @@ cells. Status is that of the runs named in ``README.md``.
      - Baseline holder with a standard-VT return mirror (baseline within 1 mV of VBL); vth set
        per corner from the nominal channel's baseline; search from the first quiet code.
      - own rows ``baseline`` and ``threshold_centre``; ``threshold_spread`` on every seed.
-     - STATUS15
+     - baseline within 0.7 mV, untrimmed mean 173 to 190 e-, spread 13 to 15 e- rms, met
    * - 16
      - Small pulses failed over mismatch: a flag without its value, a seed that never fired, a
        seed held 20% high.
@@ -158,13 +158,13 @@ cells. Status is that of the runs named in ``README.md``.
      - Two-phase stretcher that reads its store back through the same pair; 274 e- judged at each
        seed's trimmed code.
      - own rows ``small_pulse`` (trim bench) and ``small_held_error`` (chain, on the bus).
-     - STATUS16
+     - small_pulse 16 of 16; small_held_error 13 of 16 (pending)
    * - 17
      - Pole-zero undershoot spread of 0.5% rms at 20 pA from one small Mf.
      - medium
      - Mf of 6.25 times the gate area at the same W/L, copied by every Mz.
      - ``pz_undershoot_spread``, ``pz_undershoot_worst`` and ``pz_residue_spread`` over 16 seeds.
-     - STATUS17
+     - worst seed 0% undershoot; residue 0.37% rms
    * - 18
      - The kit's model gives Mf less noise than 2qI.
      - medium
@@ -176,7 +176,7 @@ cells. Status is that of the runs named in ``README.md``.
      - high
      - Standard-VT reset devices.
      - ``noise`` prints VSD(Mf) at every corner and both temperatures.
-     - STATUS19
+     - standard-VT, VSD at least 139 mV
    * - 20
      - During por the Mz tie the CSA output to stage 1's virtual ground, and the fast mode trims
        stage 2 for that state.
@@ -189,13 +189,13 @@ cells. Status is that of the runs named in ``README.md``.
      - medium
      - One device per unit at 6.25 times the area.
      - ``pz_undershoot_worst``; CI time in the closing notes.
-     - STATUS21
+     - met; CI time in the closing notes
    * - 22
      - A stretcher at 1 mV rms still fails a 274 e- photon on some seeds.
      - medium
      - Held error at most 0.6 mV including its systematic part, measured on the bus.
      - own row ``small_held_error``.
-     - STATUS22
+     - 13 of 16 within 0.6 mV, worst 0.98 mV (pending)
    * - 23
      - The MIMs were written with the top plate on the CSA output.
      - medium
@@ -209,4 +209,4 @@ cells. Status is that of the runs named in ``README.md``.
      - Latches forced at full strength and kept by weak keepers; disarming waits for a settled
        peak latch.
      - own rows ``photon_sequence`` (every corner) and ``photon_sequence_step`` (2 and 20 ns).
-     - STATUS24
+     - same result at 2, 5 and 20 ns; the sequence itself holds 4 of 5 at tt (pending)

@@ -11,9 +11,12 @@ What sets the channel apart is the CSA's continuous reset. The feedback transist
 weak inversion and carries the detector leakage (0 to 20 pA). Its pole, with its large-signal
 nonlinearity, is cancelled in the pole-zero network by 100 separate copies of Mf (Mz) beside
 100 unit capacitors (Cpz = 100 Cf), after "A CMOS detector leakage current self-adaptable
-continuous reset system" (De Geronimo and O'Connor). Mf, Mz and the gate driver Ms share one
-n-well and the CSA output as their source, so an offset between the CSA input and the pole-zero
-node lands on the drains, where it matters little.
+continuous reset system" (De Geronimo and O'Connor). Mf, Mz and the gate driver Ms are
+standard-VT PMOS that share one n-well and the CSA output as their source, so an offset between
+the CSA input and the pole-zero node lands on the drains, where it matters little. Ms sets the
+common gate about 140 to 175 mV under Mf's own level, so Mf stays saturated, and a unity-gain OTA
+copies that level onto the 100 Mz gates, so the gate does not follow the CSA output after a
+photon.
 
 ## Block diagram
 
@@ -29,12 +32,12 @@ node lands on the drains, where it matters little.
 
 | Cell | File | Ports | Function |
 |---|---|---|---|
-| bias | cells/bias.spice | ib_csa ib_shaper ib_disc ib_tdac ib_stretcher ib_buffer por vdd vss | beta multiplier with start-up, 1 uA sunk from each block, power-on pulse |
-| csa | cells/csa.spice | in out pz por vdd vss ib | lvt PMOS folded cascode, Cf 20 fF, Mf, Ms, 100 Mz, 100 Cpz units |
-| shaper | cells/shaper.spice | pz sh vbl por vdd vss ib | CR stage, RC stage (gain 5.7), baseline holder with a fast mode under por |
+| bias | cells/bias.spice | ib_csa ib_shaper ib_disc ib_tdac ib_stretcher ib_buffer por vdd vss | beta multiplier with start-up, 1 uA sunk from each block, power-on timer (por) without a latch |
+| csa | cells/csa.spice | in out pz por vdd vss ib | lvt PMOS folded cascode, Cf 20 fF, Mf, Ms, 100 Mz (pfet_01v8, 1.05/15), 100 Cpz units, common-gate OTA, slow release of the gate after por |
+| shaper | cells/shaper.spice | pz sh vbl por vdd vss ib | CR stage, RC stage (gain 5.7), baseline holder with a fast mode that ends on its own later timer |
 | disc | cells/disc.spice | sh vth itrim hit vdd vddd vss ib | continuous-time comparator, 1.2 mV hysteresis |
 | tdac | cells/tdac.spice | trim0 trim1 trim2 trim3 itrim vdd vddd vss ib | 4-bit threshold trim, about 2 mV a step, code 8 at mid-scale, a higher code raises the threshold |
-| stretcher | cells/stretcher.spice | sh hit rst hold peak vbl vdd vddd vss ib | peak detector on 2 pF, armed on the rising edge of hit, peak from its own decision |
+| stretcher | cells/stretcher.spice | sh hit rst hold peak vbl vdd vddd vss ib | two-phase peak detector on 1 pF that reads its store back through the same pair, armed on the rising edge of hit, peak from its own decision |
 | buffer | cells/buffer.spice | hold sh probe sel bus vdd vddd vss ib | lvt PMOS follower and bus switch |
 | channel | cells/channel.spice | in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss | top level, no devices |
 
@@ -43,47 +46,58 @@ Test injection (testinj) and its probe mode are not built yet.
 ## Results
 
 Every figure below is from the schematic (cells/*.spice with the estimated wire loads),
-simulated by one whole `signoff run signoff/faixel.toml` at the corners of the locked limits: tt (1.8 V,
-27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 60 C, low R and C).
-Nothing here is from an extracted layout, and no model exists yet. Rows that are not met are
-listed with their reasons in `signoff/pending`, which CI prints.
+simulated by one whole `signoff run signoff/faixel.toml` of this revision at the corners of the
+locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff,
+1.9 V, 60 C, low R and C). Nothing here is from an extracted layout, and no model exists yet.
+Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, function: 1616 e- shaped, discriminated, held and flagged | 1 | 1 (peak 77.1 mV at 1.02 us, held within 0.02%) | no operating point | 1 (82.9 mV at 0.83 us) | met at tt and ff_hot |
-| enc (e- rms, 40 fF, 5 pA, at -20 C and 60 C) | at most 30 | 21.4 and 24.2 | 22.2 and 24.6 | 21.0 and 28.5 | met |
-| pz_undershoot (% of peak, 8400 e-, 0, 5 and 20 pA) | at most 1 | 0, 0, 0 | 0, 0, no operating point | 0, 0, 0 | open at ss_cold 20 pA |
-| linearity (% of full scale, 840 to 8400 e-) | at most 1 | 0.147 | ngspice error | 0.420 | open at ss_cold |
-| droop (% of full scale over 20 us, 60 C) | at most 0.5 | 0.0005 | 0.0004 | 0.0005 | met |
-| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 13.7 on 13 seeds | 8.9 on 8 seeds | 11.2 on 11 seeds | open, seeds without a value |
-| threshold_spread_untrimmed (e- rms, reported) | none | 96.3 on 13 seeds | | | reported |
-| power (uW) | at most 300 | 264.6 | | | met |
-| stability (smallest phase margin, deg) | at least 45 | 54.2 | 56.5 | 54.4 | met |
-| startup (us after the ramp, 1 us and 100 us ramps) | at most 20 | 3.3 and 0 | 5.6 and 0 | 2.3 and 0 | met |
+| function_typical, function: 1616 e- shaped, discriminated, held and flagged | 1 | 1 | 1 | 1 | met |
+| enc (e- rms, 40 fF, 5 pA, at -20 C and 60 C) | at most 30 | 21.8 and 24.9 | 22.4 and 25.0 | 21.6 and 26.2 | met |
+| pz_undershoot (% of peak, 8400 e-, 0, 5 and 20 pA) | at most 1 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
+| linearity (% of full scale, 840 to 8400 e-) | at most 1 | 0.32 | 0.03 | 0.65 | met |
+| droop (% of full scale over 20 us, 60 C) | at most 0.5 | 0.0005 | 0.0009 | 0.0006 | met |
+| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 14.8 | 13.2 | 14.9 | met |
+| threshold_spread_untrimmed (e- rms, reported) | none | 78.5 | 91.4 | 78.0 | reported |
+| power (uW) | at most 300 | 272.1 | | | met |
+| stability (smallest phase margin, deg) | at least 45 | 48.8 | 51.3 | 49.2 | met |
+| startup (us after the ramp, 1 us and 100 us ramps) | at most 20 | 3.8 and 0 | 5.2 and 0 | 2.9 and 0 | met |
+| pz_undershoot_spread (20 pA, 16 seeds at tt, reported) | none | 0 on every seed | | | reported as not measured, every seed gives 0 |
 | model_agreement, enc_model, line_width, sequencer and flow rows | | | | | not built |
 
 The project's own rows, from the design review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| small_pulse (274 e- over 16 seeds at tt) | 1 on every seed | 6 of 16 | | | open |
-| reset_inside | 1 | 1 | no operating point | 1 | open at ss_cold |
-| reset_after | 1 | 1 | no operating point | 1 | open at ss_cold |
-| pileup | 1 | 1 | no operating point | 1 | open at ss_cold |
+| ready (us after the ramp, 0 and 5 pA, both ramps) | at most 1000 | sh ends 4.3 mV off | input ends 3.2 mV off | sh ends 3.0 to 3.4 mV off | open |
+| startup_function (1616 e- after the ramp) | 1 | 1 | 1 | 1 | met |
+| baseline (V, 0, 5 and 20 pA) | 0.249 to 0.251 | 0.2506 | 0.2506 to 0.2507 | 0.2505 | met |
+| threshold_centre (mean untrimmed trip point, 16 seeds) | 110 to 190 e- | 172.9 | 189.7 | 179.0 | met |
+| small_pulse (274 e- at each seed's trimmed code, 16 seeds at tt) | 1 on every seed | 16 of 16 | | | met |
+| small_held_error (274 e- on the bus, 16 seeds at tt) | at most 0.6 mV | 13 of 16, worst 0.98 | | | open |
+| reset_inside | 1 | 1 | 1 | 0 | open at ff_hot |
+| reset_after, pileup | 1 | 1 | 1 | 1 | met |
 | late_photon (274 e- 2 ms after rst, 60 C) | 1 | 1 | 1 | 1 | met |
-| detector_current (% from ileak) | at most 5 | 0.12 at most | 0.09, 0.02, no operating point | 0.14 at most | open at ss_cold 20 pA |
+| photon_sequence (274 to 8400 e-, rst after each) | 1 | 4 of 5 held | 5 of 5 | 2 of 5 | open |
+| photon_sequence_step (2 and 20 ns step at tt) | 1 | same 4 of 5 as at 5 ns | | | open |
+| detector_current (% from ileak) | at most 5 | 0.12 at most | 0.09 at most | 0.14 at most | met |
+| pz_residue_spread (% of peak, 20 pA, 16 seeds, reported) | none | 0.37 rms | | | reported |
 | pz_offset (% of peak, 2 mV offset at 20 pA, reported) | none | 0 | | | reported |
 
-The phase margins per loop at tt are 147 deg (CSA), 148 deg (stage 1), 54 deg (stage 2),
-85 deg (baseline holder) and 70 deg (stretcher at its 4 nA kept-alive current), from
-`signoff sim signoff/faixel.toml stability --corner tt` (schematic). The noise bench at tt and
-60 C (`signoff sim signoff/faixel.toml noise --corner tt`, schematic) gives these shares of the
-output noise power: detector 9%, M1 12%, fold and load sources 18%, Mf, Mz and Ms 3%, R1 8%,
-stage-1 devices 13%, the rest 36%.
-
-The plot shows one 1616 e- photon at every stage at tt, from `make show` (schematic).
+VSD(Mf) at 5 pA is 151 to 163 mV at tt, 139 to 152 mV at ss_cold and 160 to 174 mV at ff_hot
+(-20 C and 60 C), and the noise groups outside the named ones stay under 1.5% of the output noise
+power (`noise` bench of the same run). The one-device deck `benches/mf_noise.sp` gives Mf's
+.noise in saturation at about a tenth of 2qI, so the ENC above reads about 3% low at ff_hot. The
+plot shows one 1616 e- photon at every stage at tt, from `make show` of the first cut
+(schematic); it has not been remade for this revision.
 
 ![1616 e- at every stage](doc/chain_tt.png)
+
+The crossings of the ranges that the locked corners leave out (ss at 60 C, ff at -20 C, ff at
+60 C with 1.7 V, sf and fs, high R and C with ff, low with ss) are run outside CI by
+`make crossed` (`benches/crossed.toml`), which records its results in `doc/crossed_corners.txt`.
+That run has not been made for this revision.
 
 ## Getting started
 
@@ -102,18 +116,20 @@ make show      # the channel at typical, 1616 e- at every stage, doc/chain_tt.pn
 `make check` builds the gm/ID tables (`make gmid`, into `build/gmid/`), runs the tests of the
 project's own measurements (`make test`, pytest) and then the whole sign-off
 (`make signoff`). One bench at one corner runs with
-`signoff sim signoff/faixel.toml BENCH --corner tt`.
+`signoff sim signoff/faixel.toml BENCH --corner tt`. `make crossed` runs the crossed corners,
+outside CI. The planted fault `tests/faults/blh_lvt_mirror.patch` is run by the sign-off's
+faults check.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the channel top |
-| benches/ | ngspice decks of the benches, the detector model, and the Python that measures them |
+| benches/ | ngspice decks of the benches, the detector model, the shared node set guesses, the crossed-corner configuration, and the Python that measures them |
 | benches/stability/ | one deck a feedback loop, cut by `benches/stability.py` |
 | gmid/ | the gm/ID sweep and its tables |
 | signoff/ | the locked limits, the configuration, the pending list |
-| tests/ | pytest cases of every measurement, inputs in tests/cases/ |
+| tests/ | pytest cases of every measurement, inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review, design failures, the plot |
 
 ## Documents
