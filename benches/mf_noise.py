@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import MeasureError, figures  # noqa: E402
+from waves import MeasureError, figures, printed  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "mf_noise.sp"
 CHARGE = 1.602177e-19
@@ -20,15 +20,7 @@ POINTS = [("tt", 27, 0.15), ("tt", 60, 0.15), ("ff", 60, 0.15), ("ss", -20, 0.15
 
 def excess(log_text):
     """Measured noise density over the shot noise of the measured current, as a power ratio."""
-    values = {}
-    for name in ("mf_pa", "noise_hz", "in10k_a"):
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log_text)
-        if len(found) != 1:
-            raise MeasureError(f"expected one {name} line in the log, found {len(found)}")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MeasureError(f"{name} is not a number: {found[0]}") from None
+    values = printed(log_text, ("mf_pa", "noise_hz", "in10k_a"))
     if abs(values["noise_hz"] / 1e4 - 1) > 0.01:
         raise MeasureError(f"the noise density was read at {values['noise_hz']:.4g} Hz, not 10 kHz")
     current = values["mf_pa"] * 1e-12

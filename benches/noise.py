@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import MeasureError, column, converged, figures, mean, peak, read_table, run_folder  # noqa: E402
+from waves import MeasureError, column, converged, figures, mean, peak, printed, read_table, run_folder  # noqa: E402
 
 CHARGE = 1616
 LEAKAGE_PA = 5.0            # the deck's ileak
@@ -99,15 +99,7 @@ def operating_point(log_text):
     """VSD and current of Mf from the deck's print lines, each exactly once and a number.
 
     Mf must carry the anode current, or the operating point is another state of the channel."""
-    values = {}
-    for name in MF_FIGURES + ("anode_pa",):
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log_text)
-        if len(found) != 1:
-            raise MeasureError(f"expected one {name} line in the log, found {len(found)}")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MeasureError(f"{name} is not a number: {found[0]}") from None
+    values = printed(log_text, MF_FIGURES + ("anode_pa",))
     if abs(values["anode_pa"] - LEAKAGE_PA) > 0.05 * LEAKAGE_PA:
         raise MeasureError(f"the anode carries {values['anode_pa']:.4g} pA, not {LEAKAGE_PA:g} pA")
     if abs(values["mf_pa"] - values["anode_pa"]) > 0.05 * abs(values["anode_pa"]):

@@ -99,6 +99,20 @@ def mean(time, values, start, stop):
     return float(np.trapezoid(part, part_time) / (part_time[-1] - part_time[0]))
 
 
+def printed(log_text, names):
+    """The numbers printed as 'name = number' in a log, each exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log_text)
+        if len(found) != 1:
+            raise MeasureError(f"expected one {name} line in the log, found {len(found)}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{name} is not a number: {found[0]}") from None
+    return values
+
+
 def figures(values):
     """Lines of 'name = number' for signoff, refusing anything that is not a finite number."""
     lines = []

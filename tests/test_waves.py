@@ -66,3 +66,15 @@ def test_a_transient_operating_point_is_refused():
     waves.converged("Note: True gmin stepping completed\n")
     with pytest.raises(MeasureError):
         waves.converged("Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def test_printed_values_are_read_once_each():
+    log = "Circuit: x\nvsd_mf_mv = 1.5126978202e+02\nmf_pa = 5.0009\nvsd_mf_mv_extra = 3\n"
+    values = waves.printed(log, ("vsd_mf_mv", "mf_pa"))
+    assert values == {"vsd_mf_mv": pytest.approx(151.26978202), "mf_pa": pytest.approx(5.0009)}
+
+
+def test_printed_values_refuse_a_missing_repeated_or_garbled_line():
+    for log in ("mf_pa = 5\n", "vsd_mf_mv = 150\nvsd_mf_mv = 151\nmf_pa = 5\n", "vsd_mf_mv = abc\nmf_pa = 5\n"):
+        with pytest.raises(MeasureError):
+            waves.printed(log, ("vsd_mf_mv", "mf_pa"))
