@@ -536,3 +536,9 @@ corner, but the end state differs from the operating point:
   the PMOS return mirror gives 59 pA for the 42 pA of Mnao, while the fast mode settles near
   8 mV. The first fast mode hid part of this: its lvt tail switch, off at VGS = 0, leaked about
   0.4 nA of extra tail at ff_hot, which kept the DC baseline at 8 mV above VBL.
+
+In the same whole run the photon sequence of the chain bench (``chain`` at ``tstop=89u``) lost
+the 840 e- photon that follows 8400 e- by 10 us at tt, and three photons at ff_hot. Each lost
+photon gives no rising edge of hit, because hit is still high on the tail of the photon before
+it, so the stretcher is never armed. The results are the same at 2, 5 and 20 ns steps.
+
