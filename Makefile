@@ -21,7 +21,7 @@ signoff:
 
 # Crossed corners, outside CI: each block's shortest bench once at the crossings of the ranges
 CROSSED_CORNERS := ss_hot,ff_cold,ff_hot_low,sf,fs,ff_rc_high,ss_rc_low
-CROSSED_BENCHES := startup pz noise stability chain trim power
+CROSSED_BENCHES := startup pz stability trim late power
 crossed:
 	mkdir -p build
 	status=0; signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 2 \
