@@ -96,8 +96,11 @@ plot shows one 1616 e- photon at every stage at tt, from `make show` of the firs
 
 The crossings of the ranges that the locked corners leave out (ss at 60 C, ff at -20 C, ff at
 60 C with 1.7 V, sf and fs, high R and C with ff, low with ss) are run outside CI by
-`make crossed` (`benches/crossed.toml`), which records its results in `doc/crossed_corners.txt`.
-That run has not been made for this revision.
+`make crossed` (`benches/crossed.toml`), which records its results, failures too, in
+`doc/crossed_corners.txt`. The run of this revision (schematic, 2 seeds where a row has samples)
+misses stability at ss_rc_low (44.5 deg), startup at ff_cold with a 100 us ramp (137 us),
+startup_function on 8 of 28 runs, threshold_centre at ff_rc_high (195 e-), baseline at ss_hot
+(1.24 mV off) and late_photon at fs; these stand in `signoff/pending`.
 
 ## Getting started
 
