@@ -70,6 +70,18 @@ def pulse_case(time, sh, hold, hit, peak_flag, level, start, stop, expected_mv, 
     }
 
 
+def function_met(case):
+    """1616 e-: peak 0.75 to 1.3 us after injection within 25%, one hit, one flag within 1 us of the peak, held within 5%."""
+    return (
+        0.75 <= case["peak_after_us"] <= 1.3
+        and abs(case["amplitude_mv"] / case["expected_mv"] - 1) <= 0.25
+        and case["hits"] == 1
+        and case["flags"] == 1
+        and case["hold_error_pct"] <= 5
+        and abs(case["flag_after_peak_us"]) <= 1
+    )
+
+
 def cleared(time, hold, peak_flag, vbl, level, start, stop):
     """After a reset: peak stays low and hold stays at VBL within 1% of full scale, from start to stop."""
     flags_high = any(value_at(time, peak_flag, moment) > level for moment in (start, (start + stop) / 2, stop))
@@ -92,12 +104,7 @@ def measure(table):
 
     main_case = pulse_case(time, sh, hold, hit, peak_flag, level, MAIN, RESETS[0], 1616 * GAIN * 1e3, baseline)
     function_ok = (
-        0.75 <= main_case["peak_after_us"] <= 1.3
-        and abs(main_case["amplitude_mv"] / main_case["expected_mv"] - 1) <= 0.25
-        and main_case["hits"] == 1
-        and main_case["flags"] == 1
-        and main_case["hold_error_pct"] <= 5
-        and abs(main_case["flag_after_peak_us"]) <= 1
+        function_met(main_case)
         and cleared(time, hold, peak_flag, vbl, level, RESETS[0] + RESET_WIDTH + 0.5e-6, SMALL - 0.2e-6)
     )
 

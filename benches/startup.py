@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from chain import pulse_case  # noqa: E402
+from chain import function_met, pulse_case  # noqa: E402
 from waves import MeasureError, column, converged, edges, figures, read_table, run_folder, value_at  # noqa: E402
 
 GAIN = 50e-6                  # V per electron above VBL
@@ -102,14 +102,7 @@ def measure(table, point):
     hold, hit, flag = column(table, "v(xdut.hold)"), column(table, "v(hit)"), column(table, "v(peak)")
     baseline = value_at(time, shaped, photon - QUIET)
     case = pulse_case(time, shaped, hold, hit, flag, level, photon, photon + HELD_UNTIL, CHARGE * GAIN * 1e3, baseline)
-    function_ok = (
-        0.75 <= case["peak_after_us"] <= 1.3
-        and abs(case["amplitude_mv"] / case["expected_mv"] - 1) <= 0.25
-        and case["hits"] == 1
-        and case["flags"] == 1
-        and case["hold_error_pct"] <= 5
-        and abs(case["flag_after_peak_us"]) <= 1
-    )
+    function_ok = function_met(case)
     results.update({
         "function_ok": int(function_ok),
         "sh_peak_mv": case["amplitude_mv"],
