@@ -182,6 +182,8 @@ Open failures
   pull-up in the bias was tried: near 0.5 uA it held the kick on and doubled the power, and near
   0.1 uA the ff_hot -20 C point still fell back to a transient operating point, so it was taken
   back.
+- Since closed: the second DC state was the power-on detector's keeper, and with the timer that
+  replaced it every bench and seed converges at every corner (see "Operating point at ss_cold").
 
 Stretcher offset on small pulses
 --------------------------------
