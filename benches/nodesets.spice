@@ -6,10 +6,10 @@
 .param in_guess={1.16 + (vdd - 1.8)*2.1}
 .param vbp_guess={0.75 + (vdd - 1.8)*1.55}
 .nodeset v(xdut.xbias.na)=0.57 v(xdut.xbias.ns)=0 v(xdut.por)=0
-.nodeset v(xdut.xcsa.ndf)=0.77 v(xdut.xshaper.ndf)=0.77 v(xdut.xcsa.vbpf)={vbp_guess} v(xdut.xshaper.vbpf)={vbp_guess}
+.nodeset v(xdut.xcsa.xamp.ndf)=0.77 v(xdut.xshaper.ndf)=0.77 v(xdut.xcsa.xamp.vbpf)={vbp_guess} v(xdut.xshaper.vbpf)={vbp_guess}
 * The common gate of the standard-VT reset devices sits 0.3 to 0.6 V under the input.
 .nodeset v(in)={in_guess} v(xdut.out)={in_guess + 0.05} v(xdut.pz)={in_guess} v(xdut.xcsa.g)={in_guess - 0.7}
-.nodeset v(xdut.xcsa.gset)={in_guess - 0.7} v(xdut.xcsa.gtail)={in_guess - 0.1} v(xdut.xcsa.gmir)=0.5
+.nodeset v(xdut.xcsa.gset)={in_guess - 0.7} v(xdut.xcsa.xamp.gtail)={in_guess - 0.1} v(xdut.xcsa.xamp.gmir)=0.5
 .nodeset v(xdut.xshaper.vref2)={(0.25 + 5.7*in_guess)/6.7} v(xdut.sh)=0.25
 * The power-on timers have run out at DC, so their capacitors sit at a rail.
-.nodeset v(xdut.xbias.ta)={vdd} v(xdut.xcsa.rel)=0 v(xdut.xshaper.tf)={vdd} v(xdut.xshaper.vbf)={vdd}
+.nodeset v(xdut.xbias.ta)={vdd} v(xdut.xcsa.xamp.rel)=0 v(xdut.xshaper.tf)={vdd} v(xdut.xshaper.vbf)={vdd}

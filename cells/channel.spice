@@ -1,3 +1,4 @@
+.include csa.spice
 .subckt channel in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss
 xbias ib_csa ib_shaper ib_disc ib_tdac ib_stretcher ib_buffer por vdd vss bias
 xcsa in out pz por vdd vss ib_csa csa

@@ -14,9 +14,9 @@ from waves import MeasureError  # noqa: E402
 
 LISTING = """inoise_total = 1e-07
 onoise_total = 5.000000e-04
-onoise_total.m.xdut.xcsa.xm1a.msky130_fd_pr__pfet_01v8_lvt = 3.000000e-04
-onoise_total.m.xdut.xcsa.xm1a.msky130_fd_pr__pfet_01v8_lvt.1overf = 2.000000e-04
-onoise_total.m.xdut.xcsa.xm1a.msky130_fd_pr__pfet_01v8_lvt.id = 2.236068e-04
+onoise_total.m.xdut.xcsa.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt = 3.000000e-04
+onoise_total.m.xdut.xcsa.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt.1overf = 2.000000e-04
+onoise_total.m.xdut.xcsa.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt.id = 2.236068e-04
 onoise_total_r.xdut.xshaper.xr1.x0.rbody = 3.000000e-04
 onoise_total_r.xdut.xshaper.xr1.x0.rbody_thermal = 3.000000e-04
 onoise_total_r.xdut.xshaper.xr1.x0.rhead = 1.732051e-04
@@ -33,13 +33,13 @@ mf_pa = 4.962386e+00
 
 # Stage 2, bias and reset devices at 4%, 2% and 1% of a 1 mV total, beside the listing's 8% rest
 GROUPED = """onoise_total = 1.000000e-03
-onoise_total.m.xdut.xcsa.xm1a.msky130_fd_pr__pfet_01v8_lvt = 9.219544e-04
+onoise_total.m.xdut.xcsa.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt = 9.219544e-04
 onoise_total.m.xdut.xshaper.xma1.msky130_fd_pr__nfet_01v8 = 1.414214e-04
 onoise_total_r.xdut.xshaper.xrin.x0.rbody = 1.414214e-04
 onoise_total.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8 = 1.000000e-04
-onoise_total.m.xdut.xcsa.xmcn.msky130_fd_pr__nfet_01v8 = 1.000000e-04
-onoise_total.m.xdut.xcsa.xmf.msky130_fd_pr__pfet_01v8 = 7.071068e-05
-onoise_total.m.xdut.xcsa.xmz37.msky130_fd_pr__pfet_01v8 = 7.071068e-05
+onoise_total.m.xdut.xcsa.xamp.xmcn.msky130_fd_pr__nfet_01v8 = 1.000000e-04
+onoise_total.m.xdut.xcsa.xcore.xmf.msky130_fd_pr__pfet_01v8 = 7.071068e-05
+onoise_total.m.xdut.xcsa.xcore.xmz37.msky130_fd_pr__pfet_01v8 = 7.071068e-05
 onoise_total.m.xdut.xtdac.xmp1.msky130_fd_pr__pfet_01v8_lvt = 2.828427e-04
 """
 
@@ -47,7 +47,7 @@ onoise_total.m.xdut.xtdac.xmp1.msky130_fd_pr__pfet_01v8_lvt = 2.828427e-04
 def test_device_noise_adds_a_resistors_parts_and_skips_sub_parts():
     total, parts = noise.device_noise(LISTING)
     assert total == pytest.approx(5e-4)
-    assert parts["xdut.xcsa.xm1a"] == pytest.approx(3e-4)
+    assert parts["xdut.xcsa.xamp.xm1a"] == pytest.approx(3e-4)
     assert parts["xdut.xshaper.xr1"] == pytest.approx(math.sqrt(9e-8 + 3e-8))
     assert parts["xdet"] == pytest.approx(1.414214e-4)
 
