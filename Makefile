@@ -1,10 +1,24 @@
 CONFIG := signoff/faixel.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all show test check signoff crossed clean
+.PHONY: all show test check signoff crossed clean layout layout-plot
 all: gmid
 
 include gmid/gmid.mk
+
+# Drawn CSA core. Magic runs in build/layout, where it leaves its own files, and
+# reads no standard input, so a script error ends it instead of waiting.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/csa_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa_core.tcl \
+		< /dev/null > magic.log 2>&1
+	test -s build/layout/csa_core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/csa_core.gds doc/csa_core_layout.png
 
 # 1616 e- at every stage at typical, and its plot
 show:
