@@ -1,11 +1,8 @@
-# Run from build/layout:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/csa_core.tcl
-# Coordinates are in um, on the 5 nm grid.
-
 cellname create csa_core
 load csa_core
 snap internal
 
+# um to the 5 nm internal grid
 proc um {value} { return [expr {int(round($value * 200))}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -75,12 +72,12 @@ proc via_stack {x y bottom top} {
 set pitch 2.05
 set row_pitch 16.8
 set dummy_step 2.4
-set rows {{-16.8 34 bottom} {0 33 top} {16.8 34 bottom}}
+set rows [list [list -$row_pitch 34] {0 33} [list $row_pitch 34]]
 set mz 0
 set dummies {}
 
 foreach row $rows {
-    lassign $row y count drain
+    lassign $row y count
     set first [expr {-($count - 1) / 2.0 * $pitch}]
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {$first + $k * $pitch}]
@@ -122,10 +119,11 @@ foreach dummy $dummies {
 }
 
 # CHANNEL STRAPS
-# ch0 and ch2 carry the drains (pz), ch1 and ch3 the sources (out) with the well tap.
+# Counted from the bottom, channels 0 and 2 carry the drains (pz), 1 and 3 the
+# sources (out). Every channel has an n-well tap, so no drain or source end
+# lies more than 15 um from one (LU.3).
 set active_edge [expr {16.5 * $pitch + 0.525}]
 set row_edge [expr {16.5 * $pitch + $dummy_step + 0.525}]
-set middle_edge [expr {16 * $pitch + 0.525}]
 
 rect metal1 -$active_edge -25.98 $active_edge -24.42
 rect metal1 -$row_edge -9.18 44.0 -7.62
@@ -134,7 +132,7 @@ rect metal1 -$row_edge 24.42 44.0 25.98
 rect metal1 -37.8 -25.5 -37.4 25.98
 rect metal1 37.4 -25.5 37.8 25.98
 
-# ch2 keeps below 8.4 um clear round the Mf drain, which rises to in.
+# Channel 2 keeps clear below 8.4 um round the Mf drain, which rises to in.
 rect metal1 -$active_edge 7.62 -0.665 8.4
 rect metal1 0.665 7.62 $active_edge 8.4
 rect metal1 -0.525 7.53 0.525 8.26
@@ -221,8 +219,8 @@ for {set row 0} {$row < 13} {incr row} {
 }
 
 # Bottom plates: metal3 down each column, joined through the ring rows. The
-# channels stay open, so the pz straps see no plate underneath: over a plate
-# their fringe would add about 8% to Cpz and none to Cf.
+# channels between columns are left open, so the pz straps have no plate
+# underneath to add to Cpz.
 for {set col 0} {$col < 13} {incr col} {
     set x [expr {$x_cf + ($col - 6) * $cap_pitch_x}]
     rect metal3 [expr {$x - 2.43}] -17.805 [expr {$x + 2.43}] 33.595
@@ -247,7 +245,7 @@ rect metal4 -35.28 -18.6 36.12 -18.1
 rect metal4 -35.28 33.835 36.12 34.335
 pin pz metal4 -2.0 33.835 2.0 34.335
 
-# pz down to the drain straps ch0 and ch2, outside the plate
+# pz down to the drain straps, outside the plate
 foreach j {3 9} {
     set x [expr {($j - 6) * $cap_pitch_x + 0.42}]
     rect metal4 [expr {$x - 0.4}] -25.6 [expr {$x + 0.4}] -18.1
@@ -266,7 +264,6 @@ foreach col {1 4 8 11} {
 
 # IN
 # Mf drain straight up to Cf, in the open channel beside it
-rect metal1 -0.525 7.53 0.525 8.26
 rect via1 -0.13 [expr {$y_in - 0.13}] 0.13 [expr {$y_in + 0.13}]
 rect metal2 -0.3 [expr {$y_in - 0.3}] 0.3 [expr {$y_in + 0.3}]
 rect via2 -0.16 [expr {$y_in - 0.16}] 0.16 [expr {$y_in + 0.16}]
