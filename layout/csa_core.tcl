@@ -127,14 +127,14 @@ set row_edge [expr {16.5 * $pitch + $dummy_step + 0.525}]
 
 rect metal1 -$active_edge -25.98 $active_edge -24.42
 rect metal1 -$row_edge -9.18 44.0 -7.62
-rect metal1 -$active_edge 8.4 $active_edge 9.18
+rect metal1 -$active_edge 8.6 $active_edge 9.18
 rect metal1 -$row_edge 24.42 44.0 25.98
 rect metal1 -37.8 -25.5 -37.4 25.98
 rect metal1 37.4 -25.5 37.8 25.98
 
-# Channel 2 keeps clear below 8.4 um round the Mf drain, which rises to in.
-rect metal1 -$active_edge 7.62 -0.665 8.4
-rect metal1 0.665 7.62 $active_edge 8.4
+# Channel 2 keeps 0.34 um clear round the Mf drain, which rises to in.
+rect metal1 -$active_edge 7.62 -0.9 8.6
+rect metal1 0.9 7.62 $active_edge 8.6
 rect metal1 -0.525 7.53 0.525 8.26
 
 foreach y {-8.4 25.2} {
