@@ -1,4 +1,5 @@
 CONFIG := signoff/faixel.toml
+CORE_CONFIG := signoff/csa.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -21,22 +22,24 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/csa_core.gds doc/csa_core_layout.png
 
 # 1616 e- at every stage at typical, and its plot
-show:
+show: layout
 	signoff sim $(CONFIG) show --corner tt
 	$(PYTHON) doc/plot_show.py build/signoff/faixel.sim.show/spec/show/tt/show.txt doc/chain_tt.png
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Both configurations run whole, the drawn core first; the first failure decides the exit status.
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; signoff run $(CORE_CONFIG) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; exit $$status
 
 # Crossed corners, outside CI: each block's shortest bench once at the crossings of the ranges
 CROSSED_CORNERS := ss_hot,ff_cold,ff_hot_low,sf,fs,ff_rc_high,ss_rc_low
 CROSSED_BENCHES := startup pz stability trim late power
-crossed:
+crossed: layout
 	mkdir -p build
 	status=0; signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 2 \
 		--out build/signoff/crossed > build/crossed.log 2>&1 || status=$$?; \
@@ -46,7 +49,7 @@ crossed:
 	exit $$status
 
 # What CI runs: build from source, the tests, then the whole sign-off
-check: gmid test signoff
+check: gmid test layout signoff
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ Xph1 in photon q=1616 t0=2u
 op
 let anode_pa = -i(vanode)*1e12
 let vsd_mf_mv = (v(xdut.out) - v(in))*1e3
-let mf_pa = @m.xdut.xcsa.xcore.xmf.msky130_fd_pr__pfet_01v8[id]*1e12
+let mf_pa = -i(v.xdut.xcsa.vmf)*1e12
 print anode_pa vsd_mf_mv mf_pa
 * The summary count makes ngspice keep each device's integrated noise.
 noise v(xdut.sh) inoise dec 20 10 100Meg 1000

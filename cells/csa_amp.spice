@@ -69,9 +69,4 @@ XMfp vbpf vcn vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd
 XMbp vbpf por vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass under por
 XCfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vdd
 
-* WIRE LOADS
-Cwin in vss 5f $ wire load estimate
-Cwout out vss 10f $ wire load estimate
-Cwg g vss 5f $ wire load estimate
-Cwgset gset vss 2f $ wire load estimate
 .ends csa_amp

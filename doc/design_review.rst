@@ -200,8 +200,8 @@ cells. Status is that of the runs named in ``README.md``.
      - The MIMs were written with the top plate on the CSA output.
      - medium
      - ``XCf in out`` and ``XCpz<i> pz out``.
-     - LVS of ``csa_core`` (not drawn yet).
-     - fixed in the schematic; LVS pending with the layout
+     - LVS of ``csa_core`` in ``signoff run signoff/csa.toml``.
+     - netgen matches 203 devices and 7 ports
    * - 24
      - A photon tracked to its peak was lost after disarming, depending on its history and on the
        simulator's step.
@@ -209,4 +209,5 @@ cells. Status is that of the runs named in ``README.md``.
      - Latches forced at full strength and kept by weak keepers; disarming waits for a settled
        peak latch.
      - own rows ``photon_sequence`` (every corner) and ``photon_sequence_step`` (2 and 20 ns).
-     - same result at 2, 5 and 20 ns; the sequence itself holds 4 of 5 at tt (pending)
+     - same result at 2, 5 and 20 ns; the sequence holds 5 of 5 at tt and ss_cold and 3 of 5 at
+       ff_hot with the extracted core (pending)

@@ -544,3 +544,51 @@ the 840 e- photon that follows 8400 e- by 10 us at tt, and three photons at ff_h
 photon gives no rising edge of hit, because hit is still high on the tail of the photon before
 it, so the stretcher is never armed. The results are the same at 2, 5 and 20 ns steps.
 
+
+Open-loop gain of the CSA
+-------------------------
+
+The pole-zero residue was an overshoot that grew with leakage (-1.44% at tt and -3.95% at ff_hot,
+20 pA, ``signoff sim ... pz``, schematic), and the shaped 8400 e- peak fell with leakage. A scratch
+deck of the channel at tt and 20 pA followed the charge: after 8400 e- the CSA output rose 63 mV
+and its input fell 0.85 mV, and about 100 fF on the input (detector and M1) held 6% of the charge.
+That charge comes back as the output decays with Mf's time constant, 33 us at 20 pA, which the
+shaper sees as a positive tail. An AC run of the same deck gave an open-loop gain of 126 at 1 kHz,
+falling from about 30 kHz. The load source XMp1 was in triode (gds 17 uS against gm 18 uS),
+because the output sits one VSD of Mf above the input and leaves the cascoded load 0.44 V at tt
+and 0.32 V at ff_hot, while the load mirror, set by a filtered gate that must stay below 0.78 V,
+runs its devices 0.45 V above threshold.
+
+Attempt 1 (not kept): a 6 uA load at 0.06 uA/sq (w=96 l=2) under a weak-inversion cascode
+(w=40 l=1), a reference of 1/6, a PMOS filter whose gate comes from a diode of its own size at
+2 nA, and a PMOS bypass driven by an inverted por. Scratch decks at the three corners gave an
+open-loop gain of 1260, 1478 and 366 at 1 kHz (tt, ss_cold, ff_hot). ``signoff sim ... pz`` gave a
+residue at 20 pA of -0.42%, -0.44% and -0.65% and a peak of 401, 360 and 434 mV, and ``chain`` at
+``tstop=89u`` held 5 of 5 photons of the sequence at tt and ss_cold at 2, 5 and 20 ns steps
+(schematic core). It was not kept because:
+
+- ENC at tt and 60 C rose from 24.9 to 25.7 e-, mostly in the bias group.
+- The chain bench at ff_hot fell back to a transient operating point after the vth alter.
+- ``startup`` missed its 20 us: as the common gate is released, stage 1 comes off its por level and
+  sh swings to 1.56 V, and the discriminator's reference moved 1.25 mV, against 0.87 mV before.
+
+Extracted CSA core
+------------------
+
+Layout problems met while the core was drawn (``make layout``, ``signoff run signoff/csa.toml``):
+
+- Magic reported capm.8 where the via stacks from the source straps to the bottom plate landed
+  under a top plate. The stacks now sit on each unit's bottom-contact side, 0.45 um clear.
+- Magic reported LU.3 because the 15 um units had n-well taps only in their source channels. The
+  drain channels have taps as well, strapped to ``out`` past the row ends.
+- A continuous bottom plate and 0.9 um pz straps put 348 fF from pz to out, so Cpz/Cf with its
+  wiring was about 106.6. The plate now runs down each column and the straps are 0.4 um wide,
+  which leaves 237 fF (Cpz/Cf about 103). Cf gains 1.7 fF of wiring from in to out.
+- ``magic::gencell`` with its parameters as one braced word stops with a Tcl error, and Magic then
+  exits 0 without writing. The script passes the parameters as separate words, and ``make
+  layout`` removes the GDS first and checks that it was written.
+
+The extra Cpz of the wiring works against the overshoot of the finite gain above. With the
+extracted core ``signoff sim ... pz`` gives a residue of -0.54% at tt and 20 pA (-1.44% on the
+schematic core), and ``chain`` at ``tstop=89u`` holds 5 of 5 photons at tt and ss_cold and 3 of 5
+at ff_hot, with rst inside the time over threshold now met at ff_hot.
