@@ -21,19 +21,22 @@ photon.
 ## Block diagram
 
 ```
-             por
- anode ──┬──► csa ──pz──► shaper ──sh──┬──► disc ──► hit
- (det)   │  Cf Mf Mz Cpz   stage 1, 2  │     ▲ vth, itrim ◄── tdac ◄── trim[3:0]
- 40 fF   │  Ms            baseline     ├──► stretcher ──hold──► buffer ──► bus (1 pF)
- ileak   │                holder       │     ▲ hit, rst ──► peak  ▲ sel, probe
-         │                             └──────────────────────────┘ (probe: sh)
+                  csa
+             ┌──────────────────┐ por
+ anode ──┬──►│ csa_amp   csa_core│──pz──► shaper ──sh──┬──► disc ──► hit
+ (det)   │   │ M1, fold, Cf Mf Ms│        stage 1, 2   │     ▲ vth, itrim ◄── tdac ◄── trim[3:0]
+ 40 fF   │   │ load,     100 Mz  │        baseline     ├──► stretcher ──hold──► buffer ──► bus (1 pF)
+ ileak   │   │ gate OTA  100 Cpz │        holder       │     ▲ hit, rst ──► peak  ▲ sel, probe
+         │   └──────────────────┘                      └──────────────────────────┘ (probe: sh)
  bias ───┴── 1 uA into each block, and por
 ```
 
 | Cell | File | Ports | Function |
 |---|---|---|---|
 | bias | cells/bias.spice | ib_csa ib_shaper ib_disc ib_tdac ib_stretcher ib_buffer por vdd vss | beta multiplier with start-up, 1 uA sunk from each block, power-on timer (por) without a latch |
-| csa | cells/csa.spice | in out pz por vdd vss ib | lvt PMOS folded cascode, Cf 20 fF, Mf, Ms, 100 Mz (pfet_01v8, 1.05/15), 100 Cpz units, common-gate OTA, slow release of the gate after por |
+| csa | cells/csa.spice | in out pz por vdd vss ib | csa_amp and csa_core, with a 0 V meter of the feedback current |
+| csa_amp | cells/csa_amp.spice | in out g gset vrep por vdd vss ib | lvt PMOS folded cascode, bias and gate filters, common-gate OTA, slow release of the gate after por |
+| csa_core | cells/csa_core.spice | in out pz g gset vrep vss | Cf 20 fF, Mf, Ms, 100 Mz (pfet_01v8, 1.05/15), 100 Cpz units; drawn by `layout/csa_core.tcl` |
 | shaper | cells/shaper.spice | pz sh vbl por vdd vss ib | CR stage, RC stage (gain 5.7), baseline holder with a fast mode that ends on its own later timer |
 | disc | cells/disc.spice | sh vth itrim hit vdd vddd vss ib | continuous-time comparator, 1.2 mV hysteresis |
 | tdac | cells/tdac.spice | trim0 trim1 trim2 trim3 itrim vdd vddd vss ib | 4-bit threshold trim, about 2 mV a step, code 8 at mid-scale, a higher code raises the threshold |
@@ -42,6 +45,21 @@ photon.
 | channel | cells/channel.spice | in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss | top level, no devices |
 
 Test injection (testinj) and its probe mode are not built yet.
+
+## CSA core layout
+
+Only `csa_core` is drawn. `make layout` runs `layout/csa_core.tcl` in Magic, which places the
+kit's own devices with `magic::gencell` and draws the straps, and writes
+`build/layout/csa_core.gds`. The 101 MOS units stand in three rows in one n-well on `out`, with Mf
+at the centre of the middle row and a dummy at each row end, and Ms beside the rows in the same
+well. Above them a 13 x 13 array of MIM units holds Cf at the centre, the 100 Cpz units and a
+ring of dummies. Every bottom plate is on `out`, pz runs on metal4 between the columns, and `in`
+is a via stack from the Mf drain to Cf's top plate. The cell is 90.1 x 62.6 um (5635 um2).
+`signoff/csa.toml` judges its DRC (Magic and the kit's KLayout deck), its LVS (netgen) and the
+ENC of the channel with the extracted core, and `signoff/faixel.toml` simulates the extracted
+core in every bench. The plot is made by `make layout-plot`.
+
+![csa_core layout](doc/csa_core_layout.png)
 
 ## Results
 
@@ -104,8 +122,9 @@ startup_function on 8 of 28 runs, threshold_centre at ff_rc_high (195 e-), basel
 
 ## Getting started
 
-The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Python 3 with the packages in
-`requirements.txt`, and the sign-off command `signoff`, which judges every row of the
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic (with netgen and KLayout
+for the sign-off's DRC and LVS), Python 3 with the packages in `requirements.txt`, and the
+sign-off command `signoff`, which judges every row of the
 specification. The last line of a `signoff run` is its verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -117,11 +136,13 @@ make show      # the channel at typical, 1616 e- at every stage, doc/chain_tt.pn
 ```
 
 `make check` builds the gm/ID tables (`make gmid`, into `build/gmid/`), runs the tests of the
-project's own measurements (`make test`, pytest) and then the whole sign-off
-(`make signoff`). One bench at one corner runs with
+project's own measurements (`make test`, pytest), draws the CSA core (`make layout`) and then
+runs the whole sign-off of both configurations (`make signoff`): `signoff/csa.toml` for the drawn
+core and `signoff/faixel.toml` for the channel. One bench at one corner runs with
 `signoff sim signoff/faixel.toml BENCH --corner tt`. `make crossed` runs the crossed corners,
-outside CI. The planted fault `tests/faults/blh_lvt_mirror.patch` is run by the sign-off's
-faults check.
+outside CI. The planted faults `tests/faults/blh_lvt_mirror.patch` (circuit, caught by the
+baseline row) and `tests/faults/pz_strap_through_in.patch` (layout, caught by LVS) are run by
+the sign-off's faults check.
 
 ## Repository
 
@@ -131,9 +152,10 @@ faults check.
 | benches/ | ngspice decks of the benches, the detector model, the shared node set guesses, the crossed-corner configuration, and the Python that measures them |
 | benches/stability/ | one deck a feedback loop, cut by `benches/stability.py` |
 | gmid/ | the gm/ID sweep and its tables |
-| signoff/ | the locked limits, the configuration, the pending list |
+| layout/ | the Magic script of the CSA core and its plot |
+| signoff/ | the locked limits, the two configurations, the pending list |
 | tests/ | pytest cases of every measurement, inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures, the plot |
+| doc/ | design review, design failures, the plots |
 
 ## Documents
 
