@@ -5,8 +5,8 @@ XMb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.
 XMt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=4 nf=1 ad=2.78 as=2.78 pd=19.78 ps=19.78 $ 2.4 uA tail
 
 * INPUT PAIR
-XM1 da inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID near 11, 13 uS sets the tracking lag C/gm to 80 ns
-XM2 db store tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XM1
+XM1 da inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 4 on 36 um2, less kick on sh than 64 um2 and less offset than 16 um2
+XM2 db store tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XM1
 XMna da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 8 for DIBL, VGS 0.74 V still leaves the pair saturated
 XMnb db db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -14,6 +14,9 @@ XMnb db db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 
 * XM1 follows sh while armed (write) and the read-back output hold otherwise (read). The store
 * stays on XM2 in both phases, so the pair balances at the same currents when the store is
 * written and when it is read, and its offset, held on the store, cancels at hold.
+* Until it is armed, inp sits at the read-back level near VBL. On a hit near the top of a small
+* pulse, selecting sh takes the gate charge of XM1 from sh, which dips and then overshoots on
+* the shaper's recovery, and the bus reading of the shaped peak takes the overshoot.
 XMsi sh trk inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, drives a gate only
 XMsh inp idl hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cwinp inp vss 2f $ wire load estimate
