@@ -11,8 +11,10 @@ XMn1 fold ndf vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=2.9 as=3.48 pd=21
 XMc1 out vcn fold vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fold cascode, 10 uA, low VGS
 
 * OUTPUT LOAD
-XMp1 pc vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA load, long for 1/f
-XMp2 out vcp pc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load cascode
+* The output sits one VSD of Mf above the input, so the cascoded load has only 0.32 V (ff_hot)
+* to 0.53 V (ss_cold). Both devices run near weak inversion to stay saturated in it.
+XMp1 pc vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=12 ad=13.92 as=15.08 pd=108.3 ps=117.2 $ 6 uA at 0.06 uA/sq, saturated at 0.15 V
+XMp2 out vcp pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ load cascode, weak inversion
 
 XMis gset nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA into Ms; W 0.42 at L 20 is a broken ss bin
 
@@ -44,7 +46,7 @@ XCr vrep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ takes the displacement curre
 
 * BIAS
 XMpd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA reference from bias
-XMpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16 $ 1/6 of the load
 XMp3 nd ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMp4 vcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMp5 nw ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -53,20 +55,25 @@ XMnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=
 XMnb vbp nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
 XMcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fold cascode gate
 XMnw nw nw vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=6.96 pd=42.32 ps=55.48 $ weak inversion reference, 1/1400 of it in MIs
-XMcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load cascode gate
+XMcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load cascode gate, splits the headroom evenly at ff_hot
 XCcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 pF, quiets the cascode gates
 XCcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMcpn vcp nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * GATE FILTERS OF THE FOLD AND LOAD SOURCES
-* The mirrors multiply the reference's noise by 50 and 10, so their gates sit behind a long
-* low-VT transistor with its gate on the cascode bias and a 5 pF MIM capacitor.
-* por bypasses the filters while the bias settles.
+* The mirrors multiply the reference's noise by 50 and 6, so their gates sit behind a long
+* low-VT transistor and a 5 pF MIM capacitor. por bypasses the filters while the bias settles.
 XMfn ndf vcn nd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate about 0.3 V up on vcn, so it conducts at every corner
 XMbn ndf por nd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass under por
 XCfn ndf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, MIM because a MOS gate leaks more than the filter passes
-XMfp vbpf vcn vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the same on the load gate
-XMbp vbpf por vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass under por
+* The load gate sits 0.5 V under the supply, too high for an NMOS filter. Its PMOS filter takes
+* its gate from a diode of the same size at 2 nA, so it conducts like that diode at every corner.
+XMfp vbpf fgn vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.6 GOhm, 3 ms with XCfp
+XMfd fgn fgn vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 times the W/L of the filter, so the filter passes about 40 pA
+XMfs fgn nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA, as MIs
+XMbp vbpf porb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass under por
+XMip porb por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMin porb por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vdd
 
 .ends csa_amp

@@ -11,6 +11,12 @@ XMp2 out1 vcp pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * STAGE 1 FEEDBACK
 XR1 out1 pz vss sky130_fd_pr__res_high_po_0p35 l=1408 $ 1.4 Mohm with C1, 0.87 us, so the chain peaks at 1 us with the amplifier delays
 XC1 out1 pz sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ 0.62 pF, 0.22 V at full scale
+* While the fast mode runs, the Mz array is on and ties pz to the CSA output. The switch makes
+* stage 1 a follower then, so out1 stays near its level instead of at the rail, and sh does not
+* swing to the rail when the CSA releases its gate.
+XMsw out1 fastb pz vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, for little charge when it opens
+XMfi fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMfo fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STAGE 2
 XRin out1 n2 vss sky130_fd_pr__res_high_po_0p35 l=612 $ 610 kohm input resistor

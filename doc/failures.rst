@@ -559,18 +559,34 @@ because the output sits one VSD of Mf above the input and leaves the cascoded lo
 and 0.32 V at ff_hot, while the load mirror, set by a filtered gate that must stay below 0.78 V,
 runs its devices 0.45 V above threshold.
 
-Attempt 1 (not kept): a 6 uA load at 0.06 uA/sq (w=96 l=2) under a weak-inversion cascode
-(w=40 l=1), a reference of 1/6, a PMOS filter whose gate comes from a diode of its own size at
-2 nA, and a PMOS bypass driven by an inverted por. Scratch decks at the three corners gave an
-open-loop gain of 1260, 1478 and 366 at 1 kHz (tt, ss_cold, ff_hot). ``signoff sim ... pz`` gave a
-residue at 20 pA of -0.42%, -0.44% and -0.65% and a peak of 401, 360 and 434 mV, and ``chain`` at
-``tstop=89u`` held 5 of 5 photons of the sequence at tt and ss_cold at 2, 5 and 20 ns steps
-(schematic core). It was not kept because:
+Fix: a 6 uA load at 0.06 uA/sq (w=96 l=2) under a weak-inversion cascode (w=40 l=1), with a
+reference of 1/6. Its gate sits about 0.5 V under the supply, too high for the NMOS filter, so
+the load gate has a PMOS filter whose gate comes from a diode at 2 nA, and a PMOS bypass driven
+by an inverted por. Scratch AC decks at the three corners gave an open-loop gain of 1260, 1478
+and 366 at 1 kHz (tt, ss_cold, ff_hot). On the schematic core ``signoff sim ... pz`` gave a
+residue at 20 pA of -0.42%, -0.44% and -0.65%, with the 8400 e- peak now nearly independent of
+leakage.
 
-- ENC at tt and 60 C rose from 24.9 to 25.7 e-, mostly in the bias group.
-- The chain bench at ff_hot fell back to a transient operating point after the vth alter.
-- ``startup`` missed its 20 us: as the common gate is released, stage 1 comes off its por level and
-  sh swings to 1.56 V, and the discriminator's reference moved 1.25 mV, against 0.87 mV before.
+Three faults came with it and were mended:
+
+- The first PMOS filter, with its diode at the filter's own size, passed about 2 nA. ENC at tt and
+  60 C rose from 24.9 to 25.7 e-, and the chain bench at ff_hot fell back to a transient operating
+  point. A diode of 48 times the filter's W/L, node sets on the load's cascode node and gate, and
+  the filter gate mended the operating point. The ENC rise stayed (about 3%), and comes mostly
+  from the bias core (xbias.xmn1 went from 3.6% to 9.3% of the noise power). A 1 nF ideal
+  capacitor on either the load gate or the cascode gate left it unchanged, so that path is not
+  found yet.
+- ``startup`` missed its 20 us at tt (217 us). During por the Mz array ties pz to the CSA output,
+  stage 1 sits at the rail (out1 at 1.52 V), and when the gate is released sh swings to 1.56 V.
+  The discriminator's tail then rises to 1.71 V, its sources leave saturation, and their gate
+  charge moved the shared reference ib_disc by 1.25 mV (0.87 mV with the old load, already near
+  the 1 mV bound). Fix: a small PMOS switch across stage 1's feedback while the holder's fast
+  mode runs, so stage 1 is a follower until the gate has been released. out1 now sits at 1.17 V
+  under por, and the bias settles in 3.8 us.
+- The trim bench seeds each seed's operating point with the nominal node voltages. With the 0 V
+  meter of the feedback current in ``cells/csa.spice`` its two sides got node sets of their own,
+  and on 2 of 6 seeds the transient started with sh 10 mV high and 0.28 of the gain. The trim
+  bench now leaves the far side of the meter out of its node sets.
 
 Extracted CSA core
 ------------------
@@ -588,7 +604,34 @@ Layout problems met while the core was drawn (``make layout``, ``signoff run sig
   exits 0 without writing. The script passes the parameters as separate words, and ``make
   layout`` removes the GDS first and checks that it was written.
 
-The extra Cpz of the wiring works against the overshoot of the finite gain above. With the
-extracted core ``signoff sim ... pz`` gives a residue of -0.54% at tt and 20 pA (-1.44% on the
-schematic core), and ``chain`` at ``tstop=89u`` holds 5 of 5 photons at tt and ss_cold and 3 of 5
-at ff_hot, with rst inside the time over threshold now met at ff_hot.
+The extra Cpz of the wiring sets the residue once the gain is high. With the extracted core and
+the new load ``signoff sim ... pz`` gives an undershoot at 20 pA of 0.39%, 0.30% and 0.27% (tt,
+ss_cold, ff_hot), and ``chain`` at ``tstop=89u`` holds 5 of 5 photons of the sequence at every
+corner and at 2, 5 and 20 ns steps, with rst inside the time over threshold met at ff_hot.
+
+Slow drift of the common gate
+-----------------------------
+
+In ``startup`` at tt the common gate still fell by 72 mV/ms a millisecond after the ramp. Ms has
+its body on the CSA output, so the output moves Ms's threshold, the gate follows through the OTA,
+and the output follows the gate through Mf: a loop with gain near one that settles with Mf's
+time constant. With the body of Ms on its source in a scratch copy of the core the gate was flat
+after 400 us, VSD(Mf) grew from 163 to 209 mV (tt, 60 C) and sh still ended 4.3 mV from its
+operating point, so this is not the cause of the open ``ready`` row. It is left as drawn.
+
+Held error on a late hit
+------------------------
+
+In ``signoff sim ... chain --corner tt --samples 16`` three seeds held the 274 e- photon 0.79,
+0.96 and 1.10 mV low on the bus. On all three the trip point at code 8 lies near the top of the
+pulse, and hit rose 0.10 to 0.39 us after the shaped peak. Until it is armed the stretcher's
+input sits at the read-back level near VBL, so selecting sh takes the gate charge of the 64 um2
+input device from sh. On seed 10 sh dipped 2.1 mV and then overshot by 0.9 mV, and the bus
+reading of the peak took the overshoot.
+
+Fix: the input pair at W/L 12/3 (36 um2). The same run gave 15 of 16 seeds within 0.6 mV, worst
+1.04 mV on seed 11, whose hit rises when sh is already 0.8 mV under its peak, which no stretcher
+armed by hit can hold. A pair at 8/2 gave 15 of 16 with a worst of 0.997 mV, but the idle hold
+offset from VBL widened from 2.2 to 3.4 mV rms, so it was not taken. The smaller pair needed
+node sets for the stretcher's read loop, without which the chain at ff_hot fell back to a
+transient operating point.
