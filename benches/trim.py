@@ -131,6 +131,10 @@ FAILURE = re.compile(r"(?im)(^|-> )\s*(error|fatal)\b(?!\s*=)|simulation\(s\) ab
                      r"unable to open|undefined parameter|too (few|many) parameters|transient op finished")
 
 
+class NoOperatingPoint(MeasureError):
+    """ngspice found no operating point and fell back to a transient one."""
+
+
 def failure(text):
     """The first line of ngspice output that makes a run worthless, or None."""
     match = FAILURE.search(text)
@@ -351,7 +355,8 @@ class Session:
         text = "".join(lines)
         self.log.write(text)
         if problem := failure(text):
-            raise MeasureError(f"ngspice: {problem}")
+            kind = NoOperatingPoint if "transient op" in problem.lower() else MeasureError
+            raise kind(f"ngspice: {problem}")
         return text
 
     def close(self):
@@ -390,7 +395,18 @@ class Channel:
     def settle(self, header, vth, stem, guess):
         """Node voltages of the released channel, from an operating point in a run of its own.
 
-        The power-on delay of the bias block is bistable at DC, and ngspice's operating point
+        A seed whose Newton fails from the nominal node voltages is tried once more from the
+        benches' own guesses; both are guesses, and only a converged point is taken."""
+        try:
+            return self.released_point(header, vth, stem, guess)
+        except NoOperatingPoint:
+            if not guess:
+                raise
+            self.log.write("no operating point from the nominal node voltages; trying the benches' guesses\n")
+            return self.released_point(header, vth, f"{stem}_unseeded", {})
+
+    def released_point(self, header, vth, stem, guess):
+        """The power-on delay of the bias block is bistable at DC, and ngspice's operating point
         may keep por pending. When it does, a transient runs past the release, and a second
         operating point, seeded with the state at its end, gives the released channel."""
         session = self.open(f"{stem}_op.sp", header, vth, guess)

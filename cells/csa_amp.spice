@@ -63,7 +63,13 @@ XMcpn vcp nd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 p
 * GATE FILTERS OF THE FOLD AND LOAD SOURCES
 * The mirrors multiply the reference's noise by 50 and 6, so their gates sit behind a long
 * low-VT transistor and a 5 pF MIM capacitor. por bypasses the filters while the bias settles.
-XMfn ndf vcn nd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate about 0.3 V up on vcn, so it conducts at every corner
+* The fold gate's filter takes its gate from a low-VT diode on nd at 2 nA, 48 times its W/L, so it
+* passes about 40 pA at every corner. With its gate on vcn it was 1.4 TOhm at ss_cold.
+XMfn ndf fge nd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.6 GOhm, 3 ms with XCfn
+XMfe fge fge nd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfq fge fgq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2 nA from the MIs copy below
+XMfr fgq fgq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMft fgq nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA, as MIs
 XMbn ndf por nd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass under por
 XCfn ndf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, MIM because a MOS gate leaks more than the filter passes
 * The load gate sits 0.5 V under the supply, too high for an NMOS filter. Its PMOS filter takes

@@ -59,7 +59,7 @@ XMts vbf fast nbd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 XMtc vbf vbw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 nA, ramps the tail gate up afterwards
 XCtg vbf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about 2 mV/us
 XMbf tb vbf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA more tail, about 80 nA out of the 1:40 paths
-XCnb nb vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF, balances the charge of the pull-up mirror
+XCnb nb vss sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF, balances the charge of the pull-up mirror (sh within 1 mV of its level 1 ms after the ramp)
 
 * END OF THE FAST MODE
 * While the common gate is low, the Mz array ties the CSA output to the virtual ground and stage 1

@@ -1,3 +1,4 @@
+import io
 import os
 import subprocess
 import sys
@@ -295,3 +296,46 @@ def test_the_command_fails_without_its_environment(tmp_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "threshold_e" not in done.stdout
+
+
+def _channel(outcomes):
+    """A channel whose operating points come from outcomes, keyed by whether a guess was given."""
+    channel = object.__new__(trim.Channel)
+    channel.log = io.StringIO()
+    calls = []
+
+    def released_point(header, vth, stem, guess):
+        calls.append((stem, bool(guess)))
+        result = outcomes[bool(guess)]
+        if isinstance(result, Exception):
+            raise result
+        return result
+
+    channel.released_point = released_point
+    return channel, calls
+
+
+def test_a_seed_without_an_operating_point_is_tried_again_from_the_benches_guesses():
+    nodes = {"xdut.sh": 0.2506}
+    channel, calls = _channel({True: trim.NoOperatingPoint("ngspice: Note: Transient op finished successfully"), False: nodes})
+    assert channel.settle("header", 0.258, "trim", {"in": 1.16}) == nodes
+    assert calls == [("trim", True), ("trim_unseeded", False)]
+
+
+def test_no_operating_point_from_the_benches_guesses_fails():
+    channel, calls = _channel({False: trim.NoOperatingPoint("ngspice: Note: Transient op finished successfully")})
+    with pytest.raises(trim.NoOperatingPoint):
+        channel.settle("header", 0.258, "trim_nominal", {})
+    assert calls == [("trim_nominal", False)]
+
+
+def test_other_failures_are_not_retried():
+    channel, calls = _channel({True: MeasureError("ngspice: Error: no such vector"), False: {"xdut.sh": 0.25}})
+    with pytest.raises(MeasureError):
+        channel.settle("header", 0.258, "trim", {"in": 1.16})
+    assert calls == [("trim", True)]
+
+
+def test_only_the_transient_fallback_counts_as_no_operating_point():
+    assert "transient op" in trim.failure("Note: Transient op finished successfully\n").lower()
+    assert not isinstance(MeasureError("x"), trim.NoOperatingPoint)
