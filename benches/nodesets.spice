@@ -2,12 +2,13 @@
 * The baseline holder and the common gate run on nA, the filtered source gates hang on GOhm, and
 * the bias core also has a state with no current, so Newton needs guesses. The CSA input level
 * follows the corner's supply, from 0.97 V at ss_cold to 1.38 V at ff_hot, and so does the load
-* gate of stage 1, from 0.58 V to 0.89 V, the CSA load gate, from 1.04 V to 1.53 V, and the
-* gate of its filter, from 0.27 V to 1.13 V.
+* gate of stage 1, from 0.58 V to 0.89 V, and the CSA load gate, from 1.04 V to 1.53 V. The gate
+* of the load gate's filter sits at 0.51, 0.93 and 1.38 V at ss_cold, tt and ff_hot, each at its
+* own temperature.
 .param in_guess={1.16 + (vdd - 1.8)*2.1}
 .param vbp_guess={0.75 + (vdd - 1.8)*1.55}
 .param vload_guess={1.30 + (vdd - 1.8)*2.4}
-.param vfilter_guess={0.73 + (vdd - 1.8)*4.3}
+.param vfilter_guess={0.93 + (vdd - 1.8)*4.35}
 .nodeset v(xdut.xbias.na)=0.57 v(xdut.xbias.ns)=0 v(xdut.por)=0
 .nodeset v(xdut.xcsa.xamp.ndf)=0.77 v(xdut.xshaper.ndf)=0.77 v(xdut.xcsa.xamp.vbpf)={vload_guess} v(xdut.xcsa.xamp.fgn)={vfilter_guess} v(xdut.xcsa.xamp.porb)={vdd}
 .nodeset v(xdut.xcsa.xamp.pc)={vdd - 0.2} v(xdut.xcsa.xamp.vcp)={1.05 + (vdd - 1.8)*2.2} v(xdut.xshaper.vbpf)={vbp_guess}

@@ -635,3 +635,66 @@ armed by hit can hold. A pair at 8/2 gave 15 of 16 with a worst of 0.997 mV, but
 offset from VBL widened from 2.2 to 3.4 mV rms, so it was not taken. The smaller pair needed
 node sets for the stretcher's read loop, without which the chain at ff_hot fell back to a
 transient operating point.
+
+Readiness after the ramp
+------------------------
+
+With the new CSA load, ``signoff sim ... startup`` still reached no ``ready_us``. Two causes:
+
+- At ss_cold the CSA input ended 3.2 mV from its operating point, because the fold gate's filter
+  (its gate on vcn) was 1.4 TOhm cold and the benches' gmin moved the filtered node by 2.2 mV at
+  DC. Fix: the filter takes its gate from a low-VT diode on nd at 2 nA, 48 times its W/L, so it
+  passes about 40 pA at every corner. The input now ends within 0.08 mV.
+- At tt and ff_hot sh ended 4.3 and 3.3 mV under its operating point, and was still moving. When
+  the fast mode ends, the charge that the 8 pF capacitor on nb sends through the pull-down mirror
+  no longer matched the pull-up mirror's since its return mirror became standard-VT. In the same
+  bench at tt with 4, 8, 12 and 16 pF sh ended +3.4, -4.3, -11.8 and -19.0 mV off. Fix: 6 pF.
+
+The same bench at the three corners, 0 and 5 pA and both ramps, then gave ready_us from 419 to
+705 us, with sh within 0.9 mV (ss_cold) of its operating point.
+
+Untrimmed trip point at ss_cold
+-------------------------------
+
+The whole run after the CSA load change gave a mean untrimmed trip point of 173.6, 191.9 and
+161.8 e- (tt, ss_cold, ff_hot), so ``threshold_centre`` missed at ss_cold. The systematic part at
+tt was about +24 e-, and the lower gain at ss_cold (42.6 against 49.2 uV/e- at tt) adds to it,
+because the benches set vth 150 e- at the nominal gain above the baseline. Fix: half an LSB more
+mid-scale current in the trim DAC (two units in series), which lowers every trip point by about
+1 mV. A first version as one narrow unit (w=0.5) was not used.
+
+Mismatch draws follow the netlist
+---------------------------------
+
+The mismatch of a seed depends on the order of the devices in the netlist, so adding devices
+anywhere gives every seed new draws. With the same tdac and stretcher, the trim bench gave an
+untrimmed spread of 78 e- rms on one set of draws and 122 e- rms after four devices were added
+to csa_amp, and a control run with those devices present but unconnected gave 122 e- rms as well.
+The mean of 16 seeds therefore moves by about 30 e- from one netlist to the next, which is most
+of the margin of ``threshold_centre``.
+
+Operating point of a trim seed
+------------------------------
+
+On ss_cold sample 6 of ``signoff sim ... trim --samples 16`` Newton found no operating point from
+the nominal channel's node voltages, and ngspice fell back to a transient one. The trim bench now
+tries such a seed once more from the benches' own guesses in ``benches/nodesets.spice``, and
+takes only a converged point; on that seed the second try converged.
+
+Operating point guesses with the new load
+-----------------------------------------
+
+The new load added three nodes that Newton must find: the cascode node, its gate and the gate of
+the load gate's PMOS filter, which hangs on a 2 nA diode. Whole runs of ``signoff run
+signoff/faixel.toml`` showed how narrow the guesses are:
+
+- A filter-gate guess made linear in the supply through the values at 27 C (0.30 V at ss_cold)
+  left late at ss_cold and 60 C (where the gate sits at 0.85 V) without an operating point.
+- A guess 0.4 V under the load gate mended that and lost startup at ff_hot and 0 pA, whose guess
+  had moved by only 20 mV.
+- No guess at all lost the chain at ff_hot.
+
+The guess now passes through the filter gate's level at each corner's own temperature (0.51,
+0.93 and 1.38 V), and every bench and seed of the whole run converges with it. The node is a
+weak point of the operating point: a change of the load or its filter must be followed by a
+whole run.
