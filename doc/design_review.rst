@@ -107,7 +107,7 @@ Review of the first cut
 
 The first cut was reviewed from its measured figures (one whole ``.ci/run``, a supply-ramp run at
 tt, and pulse sequences at tt), and the revised plan by a fresh reading of the plan and the
-cells. Status is that of the runs named in ``README.md``.
+cells. Status is that of the whole run named in ``README.md``, with the extracted CSA core.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ cells. Status is that of the runs named in ``README.md``.
        common-gate pull-down, and a second, later end of the holder's fast mode.
      - ``startup`` at 0 and 5 pA, both ramps, every corner: own rows ``ready`` and
        ``startup_function``.
-     - startup_function met everywhere; ready open (ends 3 to 4 mV off, pending)
+     - met: ready 419 to 705 us, startup_function everywhere
    * - 13
      - At ss_cold several benches and seeds reached no operating point without the transient
        fallback.
@@ -142,7 +142,7 @@ cells. Status is that of the runs named in ``README.md``.
      - Standard-VT Mf, Mz and Ms, VSD(Mf) set by the Ms-to-Mf density ratio.
      - ``noise`` prints ``vsd_mf_mv`` and each group's share at every corner and both
        temperatures.
-     - VSD 139 to 174 mV; ENC 21.6 to 26.2 e-, met
+     - VSD 146 to 172 mV; ENC 22.4 to 25.6 e- on the extracted core, met
    * - 15
      - The untrimmed trip point averaged 15 to 100 e- against 150 e-, and some seeds fell outside
        the trim range.
@@ -150,7 +150,7 @@ cells. Status is that of the runs named in ``README.md``.
      - Baseline holder with a standard-VT return mirror (baseline within 1 mV of VBL); vth set
        per corner from the nominal channel's baseline; search from the first quiet code.
      - own rows ``baseline`` and ``threshold_centre``; ``threshold_spread`` on every seed.
-     - baseline within 0.7 mV, untrimmed mean 173 to 190 e-, spread 13 to 15 e- rms, met
+     - baseline within 0.7 mV, untrimmed mean 135 to 165 e-, spread 12.5 to 14.7 e- rms, met
    * - 16
      - Small pulses failed over mismatch: a flag without its value, a seed that never fired, a
        seed held 20% high.
@@ -158,13 +158,13 @@ cells. Status is that of the runs named in ``README.md``.
      - Two-phase stretcher that reads its store back through the same pair; 274 e- judged at each
        seed's trimmed code.
      - own rows ``small_pulse`` (trim bench) and ``small_held_error`` (chain, on the bus).
-     - small_pulse 16 of 16; small_held_error 13 of 16 (pending)
+     - small_pulse 16 of 16; small_held_error 15 of 16, worst 0.62 mV (pending)
    * - 17
      - Pole-zero undershoot spread of 0.5% rms at 20 pA from one small Mf.
      - medium
      - Mf of 6.25 times the gate area at the same W/L, copied by every Mz.
      - ``pz_undershoot_spread``, ``pz_undershoot_worst`` and ``pz_residue_spread`` over 16 seeds.
-     - worst seed 0% undershoot; residue 0.37% rms
+     - worst seed 0.90% undershoot; residue 0.38% rms
    * - 18
      - The kit's model gives Mf less noise than 2qI.
      - medium
@@ -195,7 +195,7 @@ cells. Status is that of the runs named in ``README.md``.
      - medium
      - Held error at most 0.6 mV including its systematic part, measured on the bus.
      - own row ``small_held_error``.
-     - 13 of 16 within 0.6 mV, worst 0.98 mV (pending)
+     - 15 of 16 within 0.6 mV, worst 0.62 mV (pending)
    * - 23
      - The MIMs were written with the top plate on the CSA output.
      - medium
@@ -209,5 +209,4 @@ cells. Status is that of the runs named in ``README.md``.
      - Latches forced at full strength and kept by weak keepers; disarming waits for a settled
        peak latch.
      - own rows ``photon_sequence`` (every corner) and ``photon_sequence_step`` (2 and 20 ns).
-     - same result at 2, 5 and 20 ns; the sequence holds 5 of 5 at tt and ss_cold and 3 of 5 at
-       ff_hot with the extracted core (pending)
+     - met: 5 of 5 photons at every corner, and at 2, 5 and 20 ns at tt

@@ -63,62 +63,67 @@ core in every bench. The plot is made by `make layout-plot`.
 
 ## Results
 
-Every figure below is from the schematic (cells/*.spice with the estimated wire loads),
-simulated by one whole `signoff run signoff/faixel.toml` of this revision at the corners of the
-locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff,
-1.9 V, 60 C, low R and C). Nothing here is from an extracted layout, and no model exists yet.
-Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
+Every figure below comes from one whole `signoff run` of both configurations at this revision
+(`make signoff`), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+-20 C, high R and C) and ff_hot (ff, 1.9 V, 60 C, low R and C). The CSA core is simulated from
+its extracted layout in every bench, and every other block from its schematic. No model exists
+yet. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, function: 1616 e- shaped, discriminated, held and flagged | 1 | 1 | 1 | 1 | met |
-| enc (e- rms, 40 fF, 5 pA, at -20 C and 60 C) | at most 30 | 21.8 and 24.9 | 22.4 and 25.0 | 21.6 and 26.2 | met |
-| pz_undershoot (% of peak, 8400 e-, 0, 5 and 20 pA) | at most 1 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
-| linearity (% of full scale, 840 to 8400 e-) | at most 1 | 0.32 | 0.03 | 0.65 | met |
-| droop (% of full scale over 20 us, 60 C) | at most 0.5 | 0.0005 | 0.0009 | 0.0006 | met |
-| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 14.8 | 13.2 | 14.9 | met |
-| threshold_spread_untrimmed (e- rms, reported) | none | 78.5 | 91.4 | 78.0 | reported |
-| power (uW) | at most 300 | 272.1 | | | met |
-| stability (smallest phase margin, deg) | at least 45 | 48.8 | 51.3 | 49.2 | met |
-| startup (us after the ramp, 1 us and 100 us ramps) | at most 20 | 3.8 and 0 | 5.2 and 0 | 2.9 and 0 | met |
-| pz_undershoot_spread (20 pA, 16 seeds at tt, reported) | none | 0 on every seed | | | reported as not measured, every seed gives 0 |
+| enc (e- rms, 40 fF, 5 pA, at -20 C and 60 C) | at most 30 | 22.6 and 25.2 | 23.2 and 25.6 | 22.4 and 24.9 | met |
+| enc_extracted (`signoff/csa.toml`, the same runs) | at most 30 | 22.6 and 25.2 | 23.2 and 25.6 | 22.4 and 24.9 | met |
+| pz_undershoot (% of peak, 8400 e-, 0, 5 and 20 pA) | at most 1 | 0.00, 0.16, 0.39 | 0, 0.12, 0.30 | 0.00, 0.14, 0.27 | met |
+| linearity (% of full scale, 840 to 8400 e-) | at most 1 | 0.03 | 0.07 | 0.19 | met |
+| droop (% of full scale over 20 us, 60 C) | at most 0.5 | 0.0006 | 0.0006 | 0.0006 | met |
+| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 12.5 | 12.7 | 14.7 | met |
+| threshold_spread_untrimmed (e- rms, reported) | none | 122.0 | 137.8 | 111.8 | reported |
+| power (uW) | at most 300 | 272.4 | | | met |
+| stability (smallest phase margin, deg) | at least 45 | 50.0 | 52.4 | 50.8 | met |
+| startup (us after the ramp, 1 us and 100 us ramps) | at most 20 | 3.8 and 0 | 5.2 and 0 | 2.8 and 0 | met |
+| pz_undershoot_spread (20 pA, 16 seeds at tt, reported) | none | 0.23 rms | | | reported |
 | model_agreement, enc_model, line_width, sequencer and flow rows | | | | | not built |
 
 The project's own rows, from the design review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ready (us after the ramp, 0 and 5 pA, both ramps) | at most 1000 | sh ends 4.3 mV off | input ends 3.2 mV off | sh ends 3.0 to 3.4 mV off | open |
+| ready (us after the ramp, 0 and 5 pA, both ramps) | at most 1000 | 581 to 621 | 676 to 705 | 419 to 472 | met |
 | startup_function (1616 e- after the ramp) | 1 | 1 | 1 | 1 | met |
 | baseline (V, 0, 5 and 20 pA) | 0.249 to 0.251 | 0.2506 | 0.2506 to 0.2507 | 0.2505 | met |
-| threshold_centre (mean untrimmed trip point, 16 seeds) | 110 to 190 e- | 172.9 | 189.7 | 179.0 | met |
+| threshold_centre (mean untrimmed trip point, 16 seeds) | 110 to 190 e- | 146.5 | 165.3 | 134.7 | met |
 | small_pulse (274 e- at each seed's trimmed code, 16 seeds at tt) | 1 on every seed | 16 of 16 | | | met |
-| small_held_error (274 e- on the bus, 16 seeds at tt) | at most 0.6 mV | 13 of 16, worst 0.98 | | | open |
-| reset_inside | 1 | 1 | 1 | 0 | open at ff_hot |
-| reset_after, pileup | 1 | 1 | 1 | 1 | met |
+| small_held_error (274 e- on the bus, 16 seeds at tt) | at most 0.6 mV | 15 of 16, worst 0.62 | | | open |
+| reset_inside, reset_after, pileup | 1 | 1 | 1 | 1 | met |
 | late_photon (274 e- 2 ms after rst, 60 C) | 1 | 1 | 1 | 1 | met |
-| photon_sequence (274 to 8400 e-, rst after each) | 1 | 4 of 5 held | 5 of 5 | 2 of 5 | open |
-| photon_sequence_step (2 and 20 ns step at tt) | 1 | same 4 of 5 as at 5 ns | | | open |
+| photon_sequence (274 to 8400 e-, rst after each) | 1 | 5 of 5 | 5 of 5 | 5 of 5 | met |
+| photon_sequence_step (2 and 20 ns step at tt) | 1 | 5 of 5 at both | | | met |
 | detector_current (% from ileak) | at most 5 | 0.12 at most | 0.09 at most | 0.14 at most | met |
-| pz_residue_spread (% of peak, 20 pA, 16 seeds, reported) | none | 0.37 rms | | | reported |
-| pz_offset (% of peak, 2 mV offset at 20 pA, reported) | none | 0 | | | reported |
+| pz_residue_spread (% of peak, 20 pA, 16 seeds, reported) | none | 0.38 rms | | | reported |
+| pz_undershoot_worst (% of peak, 20 pA, 16 seeds, stretch row) | at most 1 | 0.90 | | | met |
+| pz_offset (% of peak, 2 mV offset at 20 pA, reported) | none | 0.39 | | | reported |
 
-VSD(Mf) at 5 pA is 151 to 163 mV at tt, 139 to 152 mV at ss_cold and 160 to 174 mV at ff_hot
-(-20 C and 60 C), and the noise groups outside the named ones stay under 1.5% of the output noise
-power (`noise` bench of the same run). The one-device deck `benches/mf_noise.sp` gives Mf's
-.noise in saturation at about a tenth of 2qI, so the ENC above reads about 3% low at ff_hot. The
-plot shows one 1616 e- photon at every stage at tt, from `make show` of the first cut
-(schematic); it has not been remade for this revision.
+The CSA runs at an open-loop gain of about 1260, 1480 and 370 at 1 kHz (tt, ss_cold, ff_hot,
+scratch AC decks of the schematic), so the charge that its input keeps no longer returns as a
+tail. The residue that is left is an undershoot set by the wiring of the drawn core, which adds
+about 3% to Cpz (237 fF from pz to out). VSD(Mf) at 5 pA is 155 to 165 mV at tt, 146 to 155 mV
+at ss_cold and 165 to 172 mV at ff_hot (-20 C and 60 C), and the noise groups outside the named
+ones stay under 1.1% of the output noise power (`noise` bench of the same run). The one-device
+deck `benches/mf_noise.sp` gives Mf's .noise in saturation at about a tenth of 2qI, so the ENC
+above reads about 3% low at ff_hot. The plot shows one 1616 e- photon at every stage at tt, from
+`make show` of the first cut (schematic); it has not been remade for this revision.
 
 ![1616 e- at every stage](doc/chain_tt.png)
 
 The crossings of the ranges that the locked corners leave out (ss at 60 C, ff at -20 C, ff at
 60 C with 1.7 V, sf and fs, high R and C with ff, low with ss) are run outside CI by
 `make crossed` (`benches/crossed.toml`), which records its results, failures too, in
-`doc/crossed_corners.txt`. The run of this revision (schematic, 2 seeds where a row has samples)
-misses stability at ss_rc_low (44.5 deg), startup at ff_cold with a 100 us ramp (137 us),
-startup_function on 8 of 28 runs, threshold_centre at ff_rc_high (195 e-), baseline at ss_hot
-(1.24 mV off) and late_photon at fs; these stand in `signoff/pending`.
+`doc/crossed_corners.txt`. The run of this revision (extracted core, 2 seeds where a row has
+samples) finds no operating point in five runs (pz at sf and fs, late at ss_hot and ss_rc_low,
+startup at ff_rc_high) and misses ready at sf, fs, ff_rc_high and ss_rc_low (sh 1.2 to 3.9 mV off),
+startup_function at ss_hot, ff_rc_high and ss_rc_low, and late_photon at fs. These stand in
+`signoff/pending`.
 
 ## Getting started
 
