@@ -629,12 +629,38 @@ input sits at the read-back level near VBL, so selecting sh takes the gate charg
 input device from sh. On seed 10 sh dipped 2.1 mV and then overshot by 0.9 mV, and the bus
 reading of the peak took the overshoot.
 
-Fix: the input pair at W/L 12/3 (36 um2). The same run gave 15 of 16 seeds within 0.6 mV, worst
-1.04 mV on seed 11, whose hit rises when sh is already 0.8 mV under its peak, which no stretcher
-armed by hit can hold. A pair at 8/2 gave 15 of 16 with a worst of 0.997 mV, but the idle hold
-offset from VBL widened from 2.2 to 3.4 mV rms, so it was not taken. The smaller pair needed
-node sets for the stretcher's read loop, without which the chain at ff_hot fell back to a
-transient operating point.
+The attempts on this row, with the held error on the bus (schematic core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Held error
+   * - Two-phase stretcher, pair at 16/4
+     - chain, tt, 16 seeds
+     - 13 of 16 within 0.6 mV, worst 0.98 mV
+   * - Hold capacitor 0.5 pF
+     - scratch chain deck, tt, seeds 1, 10 and 11
+     - +1.14, +0.95 and +0.51 mV (holds an overshoot)
+   * - Pair at 48/4
+     - the same seeds
+     - -1.57, -1.80 and -1.42 mV (larger kick on sh)
+   * - Pair at 4/1
+     - the same seeds
+     - -0.29, -0.46 and -1.21 mV
+   * - Pair at 8/2
+     - chain, tt, 16 seeds
+     - 15 of 16, worst 0.997 mV; idle hold offset 3.4 mV rms against 2.2
+   * - Pair at 12/3 (kept)
+     - chain, tt, 16 seeds
+     - 15 of 16, worst 1.04 mV on seed 11
+
+Seed 11's hit rises when sh is already 0.8 mV under its peak, which no stretcher armed by hit can
+hold. The smaller pair needed node sets for the stretcher's read loop, without which the chain at
+ff_hot fell back to a transient operating point. With the new CSA load and the extracted core
+the whole run gives 15 of 16 seeds within 0.6 mV, worst 0.62 mV on sample 16 (the draws of the
+seeds changed with the netlist).
 
 Readiness after the ramp
 ------------------------
