@@ -73,7 +73,7 @@ XMft fgq nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 
 XMbn ndf por nd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass under por
 XCfn ndf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, MIM because a MOS gate leaks more than the filter passes
 * The load gate sits 0.5 V under the supply, too high for an NMOS filter. Its PMOS filter takes
-* its gate from a diode of the same size at 2 nA, so it conducts like that diode at every corner.
+* its gate from a diode at 2 nA with 48 times its W/L, so it passes about 40 pA at every corner.
 XMfp vbpf fgn vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.6 GOhm, 3 ms with XCfp
 XMfd fgn fgn vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 times the W/L of the filter, so the filter passes about 40 pA
 XMfs fgn nw vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 2 nA, as MIs
