@@ -19,12 +19,12 @@ GROUPS = {
     "fold_load": (r"^xdut\.xcsa\.xamp\.xm(n1|p1|c1|p2)$",),
     "reset": (r"^xdut\.xcsa\.xcore\.", r"^xdut\.xcsa\.xamp\.xm(is|r|por|g[abcdt]|rc|rs)$"),
     "r1": (r"^xdut\.xshaper\.xr1$",),
-    "stage1": (r"^xdut\.xshaper\.xm(i1|n1|c1|p1|p2)$",),
+    "stage1": (r"^xdut\.xshaper\.xm(i1|n1|c1|p1|p2|sw)$",),
     "stage2": (r"^xdut\.xshaper\.x(rin|r2|ma1|ma2|mt2|ml1|ml2|mo|mos)$",),
     "bias": (
         r"^xdut\.xbias\.",
-        r"^xdut\.xcsa\.xamp\.xm(pd|pb|p3|p4|p5|nr|nd|nb|cn|cp|cpn|nw|fn|fp|bn|bp)$",
-        r"^xdut\.xshaper\.xm(pd|p3|p4|nd|cn|pb|nb2|cp|cpn|bw|bwn|fn|bn|fp|bp)$",
+        r"^xdut\.xcsa\.xamp\.xm(pd|pb|p3|p4|p5|nr|nd|nb|cn|cp|cpn|nw|fn|fp|bn|bp|fe|fq|fr|ft|fd|fs|ip|in)$",
+        r"^xdut\.xshaper\.xm(pd|p3|p4|nd|cn|pb|nb2|cp|cpn|bw|bwn|fn|bn|fp|bp|fi|fo)$",
     ),
 }
 

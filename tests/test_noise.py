@@ -135,3 +135,16 @@ def test_a_transient_operating_point_fails(tmp_path):
     (tmp_path / "noise_parts.txt").write_text(LISTING)
     with pytest.raises(MeasureError):
         noise.measure(tmp_path)
+
+
+def test_filter_references_and_the_stage1_switch_have_their_groups():
+    listing = """onoise_total = 1.000000e-03
+onoise_total.m.xdut.xcsa.xamp.xmfd.msky130_fd_pr__pfet_01v8_lvt = 6.000000e-04
+onoise_total.m.xdut.xcsa.xamp.xmft.msky130_fd_pr__nfet_01v8 = 6.000000e-04
+onoise_total.m.xdut.xshaper.xmsw.msky130_fd_pr__pfet_01v8_lvt = 5.291503e-04
+"""
+    total, parts = noise.device_noise(listing)
+    shares = noise.shares(total, parts)
+    assert shares["bias"] == pytest.approx(72.0, abs=0.01)
+    assert shares["stage1"] == pytest.approx(28.0, abs=0.01)
+    assert shares["rest"] == pytest.approx(0.0, abs=0.01)
