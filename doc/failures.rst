@@ -724,3 +724,58 @@ The guess now passes through the filter gate's level at each corner's own temper
 0.93 and 1.38 V), and every bench and seed of the whole run converges with it. The node is a
 weak point of the operating point: a change of the load or its filter must be followed by a
 whole run.
+
+Peaking time at the RC crossings
+--------------------------------
+
+``make crossed`` found the 1616 e- pulse of ``startup`` peaking 1.30 us after injection at
+ss_hot, 1.42 us at ff_rc_high and 0.749 us at ss_rc_low, outside the 0.75 to 1.3 us that the
+function check allows. The pulse was otherwise shaped, discriminated, held and flagged. Both
+shaper stages take their time constants from high-resistance poly and MIM, and the peak follows
+their product. ``benches/rc.sp`` (in ``make crossed``) gives the stage-1 product R1 C1 as 0.87 us
+at tt, 1.18 us at ff_rc_high and 0.62 us at ss_rc_low, a ratio of 1.90 against the 1.73 of the
+window. Part of that is the poly line width, which follows the transistor corner: the 0.35 um
+resistor is 7% higher at ff than at ss with the same resistor corner.
+
+The attempts, with the peak of sh after 1616 e- in us (schematic shaper, extracted core, a
+scratch deck run by ``signoff sim benches/crossed.toml`` at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_rc_high
+     - ss_rc_low
+   * - 0.35 um resistors (kept)
+     - 1.041
+     - 1.251
+     - 0.843
+     - 1.303
+     - 1.426
+     - 0.752
+   * - 1.41 um resistors of the same values
+     - 1.113
+     - 1.360
+     - 0.884
+     - 1.418
+     - 1.500
+     - 0.813
+   * - 1.41 um resistors, C1 and C2 7% smaller
+     - 1.055
+     - 1.290
+     - 0.843
+     - 1.347
+     - 1.423
+     - 0.771
+
+The wide resistors take the line width out (``benches/rc.sp`` gives a ratio of 1.79 for a
+2.85 um resistor), but their own capacitance to the substrate slows both stages, and they take
+about 34000 um2 against 1900 um2. The sheet spread of the resistor (14%) and of the MIM (12%)
+alone span more than the window, so no fixed RC shaper of these devices meets the check at both
+crossings. Meeting it needs a peaking-time trim, for example switched parts of C1 and C2 set at
+production test, which the channel does not have. The shaper keeps its 0.35 um resistors, and
+the miss stays listed.
