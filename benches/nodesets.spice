@@ -5,6 +5,11 @@
 * gate of stage 1, from 0.58 V to 0.89 V, and the CSA load gate, from 1.04 V to 1.53 V. The gate
 * of the load gate's filter sits at 0.51, 0.93 and 1.38 V at ss_cold, tt and ff_hot, each at its
 * own temperature.
+* Plain Newton does not converge from these guesses at any corner, so the point is always
+* reached by gmin stepping. Its path turns back near 0.2 uS, and the default steps lost it at fs,
+* where the transient fallback then took over. Smaller steps with more iterations each follow
+* the path to the end.
+.option itl2=300 gminfactor=3
 .param in_guess={1.16 + (vdd - 1.8)*2.1}
 .param vbp_guess={0.75 + (vdd - 1.8)*1.55}
 .param vload_guess={1.30 + (vdd - 1.8)*2.4}
