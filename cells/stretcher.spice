@@ -57,9 +57,38 @@ Cwhold hold vss 10f $ wire load estimate
 XMsw src en store vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the dummy
 XMswd store enb store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of MSw, takes back its channel charge
 XMpu src en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ src high when open, so MSw sees VGS below zero
-XMcl store clamp vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off with VGS of -0.25 V against vbl
+XMcl store clamp zero vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off with VGS of -0.25 V against zero
+XMzr zero rst vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ store and zero to VBL while rst is high
 XCh store vss sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF halves the tracking lag of 2 pF, droop stays in fA
 Cwstore store vss 10f $ wire load estimate
+
+* IDLE LEVEL
+* Between pulses the store is clamped to zero, not to VBL, and a slow loop moves zero until hold
+* reads VBL, so an empty pixel does not show the read-back offset of the pair and its mirrors
+* (several mV at fs and 60 C). rst puts zero back on VBL. While armed or holding, the amplifier
+* compares VBL with itself and its output is cut off zero, so it stays balanced and restarts
+* without a kick.
+XMzt ztail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 nA, about 5 us with XCz
+XMza zca vbl ztail vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 128 um2 standard-VT for low offset
+XMzb zcb zin ztail vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMzca za vss zca vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate on vss holds both pair drains at one level
+XMzcb zout vss zcb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMzna za za vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMznb zout za vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=16 nf=1 ad=2.37 as=2.37 pd=16.9 ps=16.9 $ 2% wider than XMzna, whose drain sits 0.2 V higher
+XMzo zout clamp zero vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCz zero vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
+XMzi hold idle zin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMzv vbl idleb zin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* IDLE = NOR(NOT CLAMP, RST)
+XMcbp clampb clamp vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMcbn clampb clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMn1p ir clampb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMn2p idle rst ir vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMn1n idle clampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMn2n idle rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnbp idleb idle vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnbn idleb idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * EDGE DETECTOR
 * A starved stage on a small MIM sets the arming pulse to about 60 ns. It is starved on both
