@@ -150,7 +150,7 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
      - Baseline holder with a standard-VT return mirror (baseline within 1 mV of VBL); vth set
        per corner from the nominal channel's baseline; search from the first quiet code.
      - own rows ``baseline`` and ``threshold_centre``; ``threshold_spread`` on every seed.
-     - baseline within 0.7 mV, untrimmed mean 135 to 165 e-, spread 12.5 to 14.7 e- rms, met
+     - baseline within 0.7 mV, untrimmed mean 135 to 165 e-, spread 12.6 to 14.8 e- rms, met
    * - 16
      - Small pulses failed over mismatch: a flag without its value, a seed that never fired, a
        seed held 20% high.
@@ -158,13 +158,13 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
      - Two-phase stretcher that reads its store back through the same pair; 274 e- judged at each
        seed's trimmed code.
      - own rows ``small_pulse`` (trim bench) and ``small_held_error`` (chain, on the bus).
-     - small_pulse 16 of 16; small_held_error 15 of 16, worst 0.62 mV (pending)
+     - small_pulse 16 of 16; small_held_error 16 of 16, worst 0.45 mV, met
    * - 17
      - Pole-zero undershoot spread of 0.5% rms at 20 pA from one small Mf.
      - medium
      - Mf of 6.25 times the gate area at the same W/L, copied by every Mz.
      - ``pz_undershoot_spread``, ``pz_undershoot_worst`` and ``pz_residue_spread`` over 16 seeds.
-     - worst seed 0.90% undershoot; residue 0.38% rms
+     - worst seed 0.90% undershoot; residue 0.39% rms
    * - 18
      - The kit's model gives Mf less noise than 2qI.
      - medium
@@ -193,9 +193,10 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
    * - 22
      - A stretcher at 1 mV rms still fails a 274 e- photon on some seeds.
      - medium
-     - Held error at most 0.6 mV including its systematic part, measured on the bus.
+     - Held error at most 0.6 mV including its systematic part, measured on the bus. Between
+       pulses a slow loop sets the store's clamp level so that hold reads VBL.
      - own row ``small_held_error``.
-     - 15 of 16 within 0.6 mV, worst 0.62 mV (pending)
+     - 16 of 16 within 0.6 mV, worst 0.45 mV, met
    * - 23
      - The MIMs were written with the top plate on the CSA output.
      - medium

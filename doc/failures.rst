@@ -660,7 +660,8 @@ Seed 11's hit rises when sh is already 0.8 mV under its peak, which no stretcher
 hold. The smaller pair needed node sets for the stretcher's read loop, without which the chain at
 ff_hot fell back to a transient operating point. With the new CSA load and the extracted core
 the whole run gives 15 of 16 seeds within 0.6 mV, worst 0.62 mV on sample 16 (the draws of the
-seeds changed with the netlist).
+seeds changed with the netlist). With the idle level of the stretcher (see "Read-back offset on an
+empty pixel" below) the whole run gives 16 of 16 seeds within 0.6 mV, worst 0.45 mV.
 
 Readiness after the ramp
 ------------------------
@@ -779,3 +780,101 @@ alone span more than the window, so no fixed RC shaper of these devices meets th
 crossings. Meeting it needs a peaking-time trim, for example switched parts of C1 and C2 set at
 production test, which the channel does not have. The shaper keeps its 0.35 um resistors, and
 the miss stays listed.
+
+Read-back offset on an empty pixel
+----------------------------------
+
+``make crossed`` found hold 6.35 mV under VBL at fs and 60 C before the late photon, more than
+the 1% of full scale of ``late_photon``. It was no drift: the operating point already had it.
+Between pulses the store sat on VBL, so hold showed the offset of the read-back loop, which
+cancels for a held pulse but not for an empty pixel. The output mirrors ran about 3% high because
+their drains sit far from their diodes, and at fs and 60 C the pair is close to triode, which
+doubles the effect. The low-VT pair alone adds 2.6 mV rms over mismatch, and seed 1 reached
+-11.6 mV at fs and 60 C.
+
+The attempts, with hold minus VBL at 60 C (scratch operating-point and transient decks made from
+the late and chain benches, and ``signoff sim benches/crossed.toml late``):
+
+- Low-VT NMOS mirrors: -4.6 mV at fs, -8.8 mV on a seed.
+- A cascoded PMOS mirror: fixed part within 1.3 mV, but 5.6 mV rms over 12 seeds at fs.
+- Standard-VT PMOS mirror at 4/4: fixed part within 0.5 mV, but seed 1 at -11.5 mV.
+- The same at 4/8 with NMOS at 4/8: 3.1 mV rms, and the tracking loop's margin fell to 42.7 deg.
+
+No size of the pair and mirrors brings the random part under the pair's own 2.6 mV, so the
+offset is now cancelled. Between pulses the store is clamped to a node (zero) that a slow
+amplifier moves until hold reads VBL. rst puts zero back on VBL, and while the stretcher is armed
+or holding, the amplifier compares VBL with itself and its output is cut off zero. With it,
+``late`` gives hold within 0.46 mV of VBL at fs, ff_rc_high and ff_hot_low on the nominal
+channel and two seeds, and within 0.15 mV at tt, ss_cold and ff_hot. ``chain --samples 16`` at
+tt holds the 274 e- photon within 0.6 mV on the bus on all 16 seeds (worst 0.45 mV).
+
+Two limits remain. While a value is held, zero drifts by about 0.05 mV/us through the small
+switch at the amplifier's output, so after a few ms the clamp loses its 0.25 V of gate margin and
+the store would start to droop; the 20 us of the droop row are not affected. On two more of the
+16 chain seeds at tt (4 of 16 against 2), hold is more than 1% of full scale off VBL 0.5 us after
+rst, because rst kicks zero by about 0.3 mV and the loop has not yet corrected the read-back
+offset of those seeds. A dummy switch on zero removed the kick, but its run gave 15 of 16 seeds
+on the held error, so it was not kept.
+
+Tracking loop of the stretcher deck at ff_rc_high
+-------------------------------------------------
+
+``signoff sim benches/crossed.toml stability --samples 2`` found no loop gain in the tracking
+loop of the stretcher at ff_rc_high on sample 2. The stability deck's operating point had the
+store at 0.98 V with the charging device off, which is also a DC solution of the armed
+stretcher. The pull-up that lifts src when the hold switch opens (L 0.15) leaks 0.7 nA at
+VSG = 0 at ff and 60 C, and in the deck that current charged the store through the closed switch
+against the 1 GOhm that is meant to leave only the tracking solution. In the channel the same
+leak only lifts a held store between the peak and the decision, by about 0.7 mV/us at ff and
+60 C.
+
+The attempts (``stability`` at ff_rc_high with 2 seeds, and ``chain --samples 16`` at tt for the
+held error of the 274 e- photon on the bus):
+
+- 100 MOhm instead of 1 GOhm in the deck: the same state, no loop gain.
+- The pull-up at L 1: 62 to 63 deg on both seeds, but the whole run at tt held the small photon
+  0.63 mV off on seed 16, against at most 0.45 mV without the change.
+- The pull-up as a high-VT device at L 0.15: 62 to 63 deg on both seeds, and 1.00 mV on seed 16
+  in the chain run.
+
+A lower resistance in the deck would take more than the charging device's own current at the
+tracking point and change the loop it measures. The pull-up stays as drawn, and the case stays
+listed.
+
+Operating point at the crossed corners
+--------------------------------------
+
+In ``make crossed`` five runs fell back to a transient operating point (pz at sf and fs, late at
+ss_hot and ss_rc_low, power at fs) and startup at ff_rc_high converged to a state with the CSA
+input at -0.11 V. Plain Newton converges from the guesses of ``benches/nodesets.spice`` at no
+corner, and the point is always reached by gmin stepping, whose path turns back near 0.2 uS.
+With the default steps the stepping lost that path at fs. Smaller gmin steps (a factor of 3) with
+300 iterations each converged in all fifteen cases that were rerun, on the solution that source
+stepping reaches, and the startup ramp at ff_rc_high ends within 0.19 mV of it on the CSA input.
+The guesses that Newton would need are the CSA load gate and its cascode within tens of mV, and
+the bias core and the baseline holder, which have none. They follow the low-VT threshold, which a
+deck cannot know, and ``gminfactor=2`` alone lost sf, so the operating point stays a weak point.
+
+Readiness at the crossed corners
+--------------------------------
+
+``make crossed`` found sh 2.3 mV off its operating point at sf, 1.3 mV at fs, 3.9 mV at
+ff_rc_high and 3.4 mV at ss_rc_low at the end of ``startup``, so ``ready`` missed there. The
+residual is the charge of the return mirror's gates, released when the fast mode ends and
+balanced by the MIM on nb. The MIM that would balance it ranges from about 4.4 to 7.2 pF over the
+ten corners, so no single value holds. Figures are sh minus its operating point 1.09 ms after a
+1 us ramp at 0 pA (scratch startup decks, and ``signoff sim benches/crossed.toml startup``):
+
+- 4 pF on nb: every corner moved by +3.2 to +4.3 mV.
+- A slower end of the extra tail (3 pF on its gate): -0.57 mV at tt, -3.61 mV at ff_rc_high.
+- A follower on the return mirror's gate with no capacitor on nb: the local loop oscillated.
+- A unity-gain buffer on that gate, so that only a 33 fF MIM on its input is released against
+  1.9 pF on nb: -0.52 to +0.93 mV at all ten corners, but the buffer loop has 20 deg of margin
+  under the fast mode at tt, the operating point at ss_hot failed in the bench, and ff_rc_high at
+  5 pA still read 1007 and 1064 us.
+- The same with 100 fF for 62 to 68 deg: up to +4.2 mV, because the gate's swing follows the PMOS
+  corner.
+- Eight further variants of the buffer and its capacitors: +1.6 to +14.6 mV, or no operating
+  point at the ss corners.
+
+The holder keeps its 6 pF, and ``ready`` at the crossed corners stays listed.

@@ -40,7 +40,7 @@ photon.
 | shaper | cells/shaper.spice | pz sh vbl por vdd vss ib | CR stage, RC stage (gain 5.7), baseline holder with a fast mode that ends on its own later timer |
 | disc | cells/disc.spice | sh vth itrim hit vdd vddd vss ib | continuous-time comparator, 1.2 mV hysteresis |
 | tdac | cells/tdac.spice | trim0 trim1 trim2 trim3 itrim vdd vddd vss ib | 4-bit threshold trim, about 2 mV a step, code 8 at mid-scale, a higher code raises the threshold |
-| stretcher | cells/stretcher.spice | sh hit rst hold peak vbl vdd vddd vss ib | two-phase peak detector on 1 pF that reads its store back through the same pair, armed on the rising edge of hit, peak from its own decision |
+| stretcher | cells/stretcher.spice | sh hit rst hold peak vbl vdd vddd vss ib | two-phase peak detector on 1 pF that reads its store back through the same pair, armed on the rising edge of hit, peak from its own decision; between pulses a slow loop sets the store's clamp level so that hold reads VBL |
 | buffer | cells/buffer.spice | hold sh probe sel bus vdd vddd vss ib | lvt PMOS follower and bus switch |
 | channel | cells/channel.spice | in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss | top level, no devices |
 
@@ -76,10 +76,10 @@ yet. Rows that are not met are listed with their reasons in `signoff/pending`, w
 | enc_extracted (`signoff/csa.toml`, the same runs) | at most 30 | 22.6 and 25.2 | 23.2 and 25.6 | 22.4 and 24.9 | met |
 | pz_undershoot (% of peak, 8400 e-, 0, 5 and 20 pA) | at most 1 | 0.00, 0.16, 0.39 | 0, 0.12, 0.30 | 0.00, 0.14, 0.27 | met |
 | linearity (% of full scale, 840 to 8400 e-) | at most 1 | 0.03 | 0.07 | 0.19 | met |
-| droop (% of full scale over 20 us, 60 C) | at most 0.5 | 0.0006 | 0.0006 | 0.0006 | met |
-| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 12.5 | 12.7 | 14.7 | met |
+| droop (% of full scale over 20 us, 60 C) | at most 0.5 | 0.0005 | 0.0006 | 0.0006 | met |
+| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 12.6 | 12.7 | 14.8 | met |
 | threshold_spread_untrimmed (e- rms, reported) | none | 122.0 | 137.8 | 111.8 | reported |
-| power (uW) | at most 300 | 272.4 | | | met |
+| power (uW) | at most 300 | 272.5 | | | met |
 | stability (smallest phase margin, deg) | at least 45 | 50.0 | 52.4 | 50.8 | met |
 | startup (us after the ramp, 1 us and 100 us ramps) | at most 20 | 3.8 and 0 | 5.2 and 0 | 2.8 and 0 | met |
 | pz_undershoot_spread (20 pA, 16 seeds at tt, reported) | none | 0.23 rms | | | reported |
@@ -89,18 +89,18 @@ The project's own rows, from the design review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ready (us after the ramp, 0 and 5 pA, both ramps) | at most 1000 | 581 to 621 | 676 to 705 | 419 to 472 | met |
+| ready (us after the ramp, 0 and 5 pA, both ramps) | at most 1000 | 582 to 622 | 677 to 705 | 420 to 474 | met |
 | startup_function (1616 e- after the ramp) | 1 | 1 | 1 | 1 | met |
 | baseline (V, 0, 5 and 20 pA) | 0.249 to 0.251 | 0.2506 | 0.2506 to 0.2507 | 0.2505 | met |
 | threshold_centre (mean untrimmed trip point, 16 seeds) | 110 to 190 e- | 146.5 | 165.3 | 134.7 | met |
 | small_pulse (274 e- at each seed's trimmed code, 16 seeds at tt) | 1 on every seed | 16 of 16 | | | met |
-| small_held_error (274 e- on the bus, 16 seeds at tt) | at most 0.6 mV | 15 of 16, worst 0.62 | | | open |
+| small_held_error (274 e- on the bus, 16 seeds at tt) | at most 0.6 mV | 16 of 16, worst 0.45 | | | met |
 | reset_inside, reset_after, pileup | 1 | 1 | 1 | 1 | met |
 | late_photon (274 e- 2 ms after rst, 60 C) | 1 | 1 | 1 | 1 | met |
 | photon_sequence (274 to 8400 e-, rst after each) | 1 | 5 of 5 | 5 of 5 | 5 of 5 | met |
 | photon_sequence_step (2 and 20 ns step at tt) | 1 | 5 of 5 at both | | | met |
 | detector_current (% from ileak) | at most 5 | 0.12 at most | 0.09 at most | 0.14 at most | met |
-| pz_residue_spread (% of peak, 20 pA, 16 seeds, reported) | none | 0.38 rms | | | reported |
+| pz_residue_spread (% of peak, 20 pA, 16 seeds, reported) | none | 0.39 rms | | | reported |
 | pz_undershoot_worst (% of peak, 20 pA, 16 seeds, stretch row) | at most 1 | 0.90 | | | met |
 | pz_offset (% of peak, 2 mV offset at 20 pA, reported) | none | 0.39 | | | reported |
 
