@@ -733,9 +733,9 @@ Peaking time at the RC crossings
 ss_hot, 1.42 us at ff_rc_high and 0.749 us at ss_rc_low, outside the 0.75 to 1.3 us that the
 function check allows. The pulse was otherwise shaped, discriminated, held and flagged. Both
 shaper stages take their time constants from high-resistance poly and MIM, and the peak follows
-their product. ``benches/rc.sp`` (in ``make crossed``) gives the stage-1 product R1 C1 as 0.87 us
-at tt, 1.18 us at ff_rc_high and 0.62 us at ss_rc_low, a ratio of 1.90 against the 1.73 of the
-window. Part of that is the poly line width, which follows the transistor corner: the 0.35 um
+their product. ``benches/rc.sp`` gives the stage-1 product R1 C1 as 1.18 us at ff_rc_high and
+0.62 us at ss_rc_low in ``make crossed`` (0.87 us at tt in a run of the same deck), a ratio of
+1.90 against the 1.73 of the window. Part of that is the poly line width, which follows the transistor corner: the 0.35 um
 resistor is 7% higher at ff than at ss with the same resistor corner.
 
 The attempts, with the peak of sh after 1616 e- in us (schematic shaper, extracted core, a
@@ -854,6 +854,10 @@ stepping reaches, and the startup ramp at ff_rc_high ends within 0.19 mV of it o
 The guesses that Newton would need are the CSA load gate and its cascode within tens of mV, and
 the bias core and the baseline holder, which have none. They follow the low-VT threshold, which a
 deck cannot know, and ``gminfactor=2`` alone lost sf, so the operating point stays a weak point.
+The last ``make crossed`` still lost one case this way: startup at sf on sample 2, whose first
+operating point fell back to a transient one with the CSA input at 0.05 V, so the deck stopped
+before its ramp. The attempts on the solver are those above (default steps, a gmin factor of 2,
+40 source steps, 500 iterations, exact guesses on 31 nodes, and the committed setting).
 
 Readiness at the crossed corners
 --------------------------------
@@ -878,3 +882,26 @@ ten corners, so no single value holds. Figures are sh minus its operating point 
   point at the ss corners.
 
 The holder keeps its 6 pF, and ``ready`` at the crossed corners stays listed.
+
+Baseline at ss and 60 C
+-----------------------
+
+``make crossed`` gave a shaped baseline 1.24 mV above VBL at ss_hot (ss, 1.7 V, 60 C) at 0, 5 and
+20 pA, so ``baseline`` (within 1 mV) missed there. The holder's pair ran 3% unbalanced (0.871
+against 0.897 nA in an operating-point deck of the pz bench at ss_hot), which is 1.2 mV in weak
+inversion. It balances the two 1:40 output paths, whose drains sit 0.24 V apart: the return
+mirror's diode at 1.13 V and vref2 at 0.89 V. At the locked corners the same offset is 0.5 to
+0.7 mV.
+
+The attempts, with the baseline at 0 pA (``signoff sim benches/crossed.toml pz`` with a scratch
+shaper) and ``startup`` at tt:
+
+- A high-VT return mirror, which brings its diode down to vref2: 0.2506 V at ss_hot, 0.2501 V at
+  tt, ss_cold and ff_hot, but the charge that the holder releases at the end of the fast mode
+  changed, and at tt sh ended 1.1 mV off after the 1 us ramp and 247 mV off after the 100 us
+  ramp.
+- The return mirror at W 0.42: 0.2519 V at ss_hot and 0.2511 V at tt, and ready lost at tt.
+- The return mirror at L 20: 0.2512 V at ss_hot and 0.2506 V at tt.
+
+The first would need the fast-mode balance of the holder tuned again at every corner, which is
+the open ``ready`` case above. The holder stays as drawn, and the case stays listed.

@@ -120,10 +120,19 @@ The crossings of the ranges that the locked corners leave out (ss at 60 C, ff at
 60 C with 1.7 V, sf and fs, high R and C with ff, low with ss) are run outside CI by
 `make crossed` (`benches/crossed.toml`), which records its results, failures too, in
 `doc/crossed_corners.txt`. The run of this revision (extracted core, 2 seeds where a row has
-samples) finds no operating point in five runs (pz at sf and fs, late at ss_hot and ss_rc_low,
-startup at ff_rc_high) and misses ready at sf, fs, ff_rc_high and ss_rc_low (sh 1.2 to 3.9 mV off),
-startup_function at ss_hot, ff_rc_high and ss_rc_low, and late_photon at fs. These stand in
-`signoff/pending`.
+samples, 16 seeds for the trim search) meets pz_undershoot, power, stability, startup,
+late_photon, detector_current, threshold_spread (19.4 e- rms at worst, at ff_rc_high) and
+threshold_centre (132 to 171 e-) at every crossing. It misses these, each listed in
+`signoff/pending` with its attempts in `doc/failures.rst`:
+
+- startup_function at ss_hot, ff_rc_high and ss_rc_low, where the pulse peaks 1.30, 1.42 and
+  0.749 us after injection. The peaking time follows the kit's RC product, which spans more than
+  the 0.75 to 1.3 us of the function check, so the channel would need a peaking-time trim.
+- ready at sf, fs, ff_rc_high and ss_rc_low (sh 1.3 to 3.9 mV off at the end of the run).
+- baseline at ss_hot (1.24 mV above VBL).
+- small_pulse on one of 16 seeds at ss_rc_low (held 21% low).
+- no operating point in one startup seed at sf, and no tracking-loop gain in the stability deck
+  on one seed at ff_rc_high.
 
 ## Getting started
 
