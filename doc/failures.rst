@@ -814,7 +814,9 @@ the store would start to droop; the 20 us of the droop row are not affected. On 
 16 chain seeds at tt (4 of 16 against 2), hold is more than 1% of full scale off VBL 0.5 us after
 rst, because rst kicks zero by about 0.3 mV and the loop has not yet corrected the read-back
 offset of those seeds. A dummy switch on zero removed the kick, but its run gave 15 of 16 seeds
-on the held error, so it was not kept.
+on the held error, so it was not kept. In idle the amplifier's input loads hold: a scratch copy of
+the read-loop stability deck set to idle gave 47.2 deg against 50.5 deg before, while the
+project's deck measures the holding state only.
 
 Tracking loop of the stretcher deck at ff_rc_high
 -------------------------------------------------
