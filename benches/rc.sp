@@ -12,14 +12,12 @@ XC1 c 0 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 op
 let r1_mohm = v(r)/(-i(vr))*1e-6
 let wide_mohm = v(w)/(-i(vw))*1e-6
+print r1_mohm
+print wide_mohm
 ac lin 1 1meg 1meg
 let c1_pf = abs(imag(-i(vc)))/(2*pi*1e6)*1e12
 let tau_us = op1.r1_mohm*c1_pf
 let tau_wide_us = op1.wide_mohm*c1_pf
-let r1_mohm = op1.r1_mohm
-let wide_mohm = op1.wide_mohm
-print r1_mohm
-print wide_mohm
 print c1_pf
 print tau_us
 print tau_wide_us
