@@ -2,9 +2,12 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was brought up, with its cause and the fix that
-is now in the cells or benches. Every figure is from the schematic. The run is named in each
-entry: a scratch ngspice deck of the blocks named (at tt unless a corner is given), or a bench
-of ``signoff sim signoff/faixel.toml`` or of the whole ``signoff run``.
+is now in the cells or benches. Every block is simulated from its schematic, except the CSA core
+once it was drawn: from then on every run of ``signoff sim`` and ``signoff run`` (``make crossed``
+included) takes it from its extracted layout, unless the entry says schematic core. The run is
+named in each entry: a scratch ngspice deck of the blocks named (at tt unless a corner is given),
+a bench of ``signoff sim signoff/faixel.toml`` or ``benches/crossed.toml``, or the whole
+``signoff run``.
 
 Reference noise through the current mirrors
 -------------------------------------------
@@ -735,8 +738,9 @@ function check allows. The pulse was otherwise shaped, discriminated, held and f
 shaper stages take their time constants from high-resistance poly and MIM, and the peak follows
 their product. ``benches/rc.sp`` gives the stage-1 product R1 C1 as 1.18 us at ff_rc_high and
 0.62 us at ss_rc_low in ``make crossed`` (0.87 us at tt in a run of the same deck), a ratio of
-1.90 against the 1.73 of the window. Part of that is the poly line width, which follows the transistor corner: the 0.35 um
-resistor is 7% higher at ff than at ss with the same resistor corner.
+1.90 against the 1.73 of the window. Part of that is the poly line width, which follows the
+transistor corner: the 0.35 um resistor is 7% higher at ff than at ss with the same resistor
+corner.
 
 The attempts, with the peak of sh after 1616 e- in us (schematic shaper, extracted core, a
 scratch deck run by ``signoff sim benches/crossed.toml`` at each corner):
