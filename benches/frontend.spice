@@ -35,9 +35,16 @@ Rt1 t1_src trim1 1k
 Vt0 t0_src 0 0
 Rt0 t0_src trim0 1k
 
+* TEST PINS
+* test_en low and the plate on vss. The test-mode deck alters both pwl sources.
+Vten ten_src 0 pwl(0 0 1 0)
+Rten ten_src test_en 1k
+Vtin tin_src 0 pwl(0 0 1 0)
+Rtin tin_src test_in 1k
+
 Vanode anode in 0
 Xdet anode detector ileak={ileak}
-xdut in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss channel
+xdut in bus hit peak rst trim0 trim1 trim2 trim3 sel probe test_en test_in vth vbl vdd vddd vss channel
 Cbus bus 0 1p
 Chit hit 0 10f
 Cpeak peak 0 10f

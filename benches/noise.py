@@ -19,6 +19,7 @@ GROUPS = {
     "fold_load": (r"^xdut\.xcsa\.xamp\.xm(n1|p1|c1|p2)$",),
     "reset": (r"^xdut\.xcsa\.xcore\.", r"^xdut\.xcsa\.xamp\.xm(is|r|por|g[abcdt]|rc|rs)$"),
     "r1": (r"^xdut\.xshaper\.xr1$",),
+    "testinj": (r"^xdut\.xtestinj\.",),
     "stage1": (r"^xdut\.xshaper\.xm(i1|n1|c1|p1|p2|sw)$",),
     "stage2": (r"^xdut\.xshaper\.x(rin|r2|ma1|ma2|mt2|ml1|ml2|mo|mos)$",),
     "bias": (

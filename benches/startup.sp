@@ -33,12 +33,14 @@ Rt3 trim3 vddd 1k
 Rt2 trim2 0 1k
 Rt1 trim1 0 1k
 Rt0 trim0 0 1k
+Rten test_en 0 1k
+Rtin test_in 0 1k
 
 * DETECTOR AND CHANNEL
 Vanode anode in 0
 Xdet anode detector ileak={ileak}
 Xph1 in photon q=1616 t0={photon_at}
-xdut in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss channel
+xdut in bus hit peak rst trim0 trim1 trim2 trim3 sel probe test_en test_in vth vbl vdd vddd vss channel
 Cbus bus 0 1p
 Chit hit 0 10f
 Cpeak peak 0 10f

@@ -1,7 +1,8 @@
 .include csa.spice
-.subckt channel in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss
+.subckt channel in bus hit peak rst trim0 trim1 trim2 trim3 sel probe test_en test_in vth vbl vdd vddd vss
 xbias ib_csa ib_shaper ib_disc ib_tdac ib_stretcher ib_buffer por vdd vss bias
-xcsa in out pz por vdd vss ib_csa csa
+xtestinj test_in test_en tp vddd vss testinj
+xcsa in out pz tp por vdd vss ib_csa csa
 xshaper pz sh vbl por vdd vss ib_shaper shaper
 xdisc sh vth itrim hit vdd vddd vss ib_disc disc
 xtdac trim0 trim1 trim2 trim3 itrim vdd vddd vss ib_tdac tdac

@@ -5,12 +5,14 @@
 * g     common gate of Mf and the Mz, driven by the gate buffer of csa_amp
 * gset  drain and gate of Ms, the level that the gate buffer copies onto g
 * vrep  input-level replica, Ms source
+* tp    test capacitor's bottom plate, driven by testinj
 * vss   substrate tap
-.subckt csa_core in out pz g gset vrep vss
+.subckt csa_core in out pz g gset vrep tp vss
 
 * FEEDBACK
 XCf in out sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit cap, 20 fF
 XMf in g out out sky130_fd_pr__pfet_01v8 w=1.05 l=15 ad=0.30 as=0.30 pd=2.68 ps=2.68 $ W/L 0.07 at 6.25 times the area of a 0.42 x 6 unit, against the spread of Mf and the Mz
+XCt in tp sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07 $ test capacitor, 2.98 fF from the area and perimeter terms; 150 e- at 8.0 mV
 XMs gset gset vrep out sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ wide and short, so its VSG at 2 nA is 140 to 180 mV under Mf's at 5 pA
 
 * POLE-ZERO REPLICA
