@@ -191,15 +191,34 @@ pin vss metal1 -36.0 -28.2 -34.0 -27.4
 # more dummies in each inner corner, Cf at the centre. Cf sits so that the
 # via stack from the Mf drain comes up 1.44 um clear of its capm (capm.11
 # asks 1.34 um to unrelated metal3).
+# The two channels beside Cf are 2.4 um wider than the rest, both alike so
+# that the array stays symmetric about Cf, and the left one holds Ct. 2.4 um
+# gives Ct its capm.11 clearance, keeps the source stacks of column 1 clear
+# of the gate spine and keeps the pz drops off the gate strips.
 set cap_pitch_x 7.1
 set cap_pitch_y 4.0
 set y_in 7.895
 set x_cf 3.97
+set cf_channel 2.4
+
+proc column_x {col} {
+    set x [expr {$::x_cf + ($col - 6) * $::cap_pitch_x}]
+    if {$col < 6} {
+        return [expr {$x - $::cf_channel}]
+    } elseif {$col > 6} {
+        return [expr {$x + $::cf_channel}]
+    }
+    return $x
+}
+
+# Reference of the channel left of column j, which moves with that column
+proc channel_x {j} { return [expr {[column_x $j] - $::x_cf}] }
+
 set cpz 0
 set ndummy 0
 for {set row 0} {$row < 13} {incr row} {
     for {set col 0} {$col < 13} {incr col} {
-        set x [expr {$x_cf + ($col - 6) * $cap_pitch_x}]
+        set x [column_x $col]
         set y [expr {$y_in + ($row - 6) * $cap_pitch_y}]
         set a [expr {min($row - 1, 11 - $row)}]
         set b [expr {min($col - 1, 11 - $col)}]
@@ -222,32 +241,36 @@ for {set row 0} {$row < 13} {incr row} {
 # channels between columns are left open, so the pz straps have no plate
 # underneath to add to Cpz.
 for {set col 0} {$col < 13} {incr col} {
-    set x [expr {$x_cf + ($col - 6) * $cap_pitch_x}]
+    set x [column_x $col]
     rect metal3 [expr {$x - 2.43}] -17.805 [expr {$x + 2.43}] 33.595
 }
 foreach row {0 12} {
     set y [expr {$y_in + ($row - 6) * $cap_pitch_y}]
-    rect metal3 -41.06 [expr {$y - 1.7}] 49.0 [expr {$y + 1.7}]
+    rect metal3 [expr {[column_x 0] - 2.43}] [expr {$y - 1.7}] [expr {[column_x 12] + 2.43}] [expr {$y + 1.7}]
 }
-pin out metal3 -41.0 30.0 -38.0 33.0
+set x [column_x 0]
+pin out metal3 [expr {$x - 2.37}] 30.0 [expr {$x + 0.63}] 33.0
 
-# pz: a metal4 strap in each channel between columns, joined above and below
+# pz: a metal4 strap in each channel between columns, joined above and below.
+# Beside Cf the strap stops at the stub of the unit under Cf, short of Ct.
 for {set j 1} {$j <= 11} {incr j} {
-    set x [expr {($j - 6) * $cap_pitch_x}]
+    set x [channel_x $j]
     if {$j == 6} {
-        rect metal4 [expr {$x + 0.22}] -18.6 [expr {$x + 0.62}] [expr {$y_in - 2.0}]
+        rect metal4 [expr {$x + 0.22}] -18.6 [expr {$x + 0.62}] [expr {$y_in - 3.8}]
         rect metal4 [expr {$x + 0.22}] [expr {$y_in + 2.0}] [expr {$x + 0.62}] 34.335
     } else {
         rect metal4 [expr {$x + 0.22}] -18.6 [expr {$x + 0.62}] 34.335
     }
 }
-rect metal4 -35.28 -18.6 36.12 -18.1
-rect metal4 -35.28 33.835 36.12 34.335
+set left [expr {[channel_x 1] + 0.22}]
+set right [expr {[channel_x 11] + 0.62}]
+rect metal4 $left -18.6 $right -18.1
+rect metal4 $left 33.835 $right 34.335
 pin pz metal4 -2.0 33.835 2.0 34.335
 
 # pz down to the drain straps, outside the plate
 foreach j {3 9} {
-    set x [expr {($j - 6) * $cap_pitch_x + 0.42}]
+    set x [expr {[channel_x $j] + 0.42}]
     rect metal4 [expr {$x - 0.4}] -25.6 [expr {$x + 0.4}] -18.1
     via_stack $x -25.2 0 3
     rect metal2 [expr {$x - 0.2}] -25.2 [expr {$x + 0.2}] 9.0
@@ -256,7 +279,7 @@ foreach j {3 9} {
 
 # out: the source straps up to the plate, beside a capm (capm.8)
 foreach col {1 4 8 11} {
-    set x [expr {$x_cf + ($col - 6) * $cap_pitch_x + 1.4}]
+    set x [expr {[column_x $col] + 1.4}]
     foreach y {-8.4 25.2} {
         via_stack $x $y 0 2
     }
@@ -271,6 +294,40 @@ rect metal3 -0.3 [expr {$y_in - 0.3}] 0.3 [expr {$y_in + 0.3}]
 rect via3 -0.16 [expr {$y_in - 0.16}] 0.16 [expr {$y_in + 0.16}]
 rect metal4 -0.3 [expr {$y_in - 0.3}] [expr {$x_cf - 1.9}] [expr {$y_in + 0.3}]
 pin in metal4 -0.3 [expr {$y_in - 0.3}] 0.3 [expr {$y_in + 0.3}]
+
+# TEST CAPACITOR
+# Ct stands in the widened channel under the in stack, where in reaches its
+# top plate through 1.7 um of metal4 and crosses no pz strap. Every dummy and
+# every place beyond the array lies outside the pz straps, so in would cross
+# one there or run 24 um over out plates. Turned half round, Ct has its
+# bottom-plate contact next to column 5 (out), 2.4 um from the pz strap.
+# The kit's generator floors w and l at 2 um and silently draws a 2 x 2 unit
+# below that, so its floor is lowered to the 1 um of capm.1.
+set x_ct -0.44
+set y_ct 5.6
+box values [um [expr {$x_ct - 2.195}]] [um [expr {$y_ct - 0.735}]] \
+    [um [expr {$x_ct - 2.195}]] [um [expr {$y_ct - 0.735}]]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ct w 1.07 l 1.07 wmin 1 lmin 1
+select cell ct
+rotate 180
+select clear
+rect metal4 [expr {$x_ct - 0.16}] [expr {$y_ct - 0.34}] -0.1 $y_in
+
+# tp: down the channel beside column 5, under the ring row and the pz join on
+# metal2, then to the bottom edge on metal3
+set x_tp [expr {$x_ct - 2.045}]
+set y_via [list -13.7 -19.6]
+rect metal3 [expr {$x_tp - 0.15}] [lindex $y_via 0] [expr {$x_tp + 0.15}] [expr {$y_ct - 0.5}]
+rect metal2 [expr {$x_tp - 0.15}] [lindex $y_via 1] [expr {$x_tp + 0.15}] [lindex $y_via 0]
+# the pads lean away from column 5, which is wide metal3 (met3.3d)
+set x_pad [expr {$x_tp + 0.1}]
+foreach y $y_via {
+    rect metal2 [expr {$x_pad - 0.3}] [expr {$y - 0.3}] [expr {$x_pad + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$x_pad - 0.16}] [expr {$y - 0.16}] [expr {$x_pad + 0.16}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x_pad - 0.3}] [expr {$y - 0.3}] [expr {$x_pad + 0.3}] [expr {$y + 0.3}]
+}
+rect metal3 [expr {$x_tp - 0.15}] -28.2 [expr {$x_tp + 0.15}] [lindex $y_via 1]
+pin tp metal3 [expr {$x_tp - 0.15}] -28.2 [expr {$x_tp + 0.15}] -27.6
 
 select top cell
 gds write csa_core
