@@ -120,13 +120,15 @@ XMa2p allow peakdone al1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMa1n allow rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMa2n allow peakdone vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* SETB = NAND(HIT, HDB, ALLOW)
+* SETB = NAND(HIT, HDB, ALLOW, FREE)
 XMs1p setb hit vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs2p setb hdb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs3p setb allow vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs4p setb free vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs3p, free is low after an overload
 XMs1n setb hit s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMs2n s1 hdb s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMs3n s2 allow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMs3n s2 allow s3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMs4n s3 free vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs3n
 
 * ARM LATCH
 * arm is set while setb is low and cleared while allow is low, both at full strength, and kept
@@ -143,6 +145,40 @@ XMah1 arm armb ah vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 XMah2 ah ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 nA
 XMal1 arm armb al vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMal2 al nk vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=8 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ 5 nA, a tenth of MKd
+
+* OVERLOAD HOLD-OFF
+* A charge far above full scale rails the CSA. When the CSA leaves its rail about 10 us later the
+* shaper gives a second pulse, at ff_hot a second hit, and a reset between the two would let that
+* hit arm the stretcher and hold it until the next reset. After an overload, arming therefore waits
+* until hit has been low for about 6 us, and rst does not shorten the wait. The overload is seen as
+* chg pinned near vdd with the store at its ceiling, which no pulse within full scale comes near.
+XMvd sat pb chg vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same type as XMpb at a hundredth of its current density, so it passes 5 nA only with chg within about 0.15 V of vdd
+XMvs sat nk vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=8 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ 5 nA, a tenth of MKd
+XMvi1p satb sat vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one gate
+XMvi1n satb sat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMvs1 ovl satb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets at full strength, as the arm latch
+XMvc1 ovl quiet vc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears at full strength
+XMvc2 vc h1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only while hit is low, so the set never meets the clear
+XCv ovl vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, as the arm latch
+XMvi2p free ovl vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMvi2n free ovl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMvh1 ovl free vh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMvh2 vh ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 nA keeper, as the arm latch
+XMvl1 ovl free vl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMvl2 vl nk vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=8 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ 5 nA keeper
+Cwovl ovl vss 2f $ wire load estimate
+
+* HOLD-OFF TIMER
+* The timer is emptied only while an overload is latched, so an ordinary pulse never ramps it
+* through its slow inverter.
+XMwp wt ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 nA
+XMwh wt hit wd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, empties 0.5 pF in nanoseconds
+XMwo wd ovl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCw wt vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, 4 to 10 us to the threshold at 50 nA, more than twice the 1.7 us between the two hits of an overload at ff_hot
+XMw1p wtb wt vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L 4 limits the crowbar current of the slow ramp
+XMw1n wtb wt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMw2p quiet wtb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, squares the slow edge
+XMw2n quiet wtb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SWITCH DRIVE
 XMen1p enb arm vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
