@@ -39,7 +39,7 @@ def main(source, target):
     axes[-1].set_yticks([])
     axes[-1].legend(fontsize=7, loc="upper right")
     axes[-1].set_xlabel("time (us)", fontsize=8)
-    axes[0].set_title("1616 e- at 2 us, tt, schematic (change from 1.9 us)", fontsize=8)
+    axes[0].set_title("1616 e- at 2 us, tt, extracted CSA core, schematic elsewhere (change from 1.9 us)", fontsize=8)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
