@@ -16,8 +16,8 @@ XMP4 itrim ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2
 XMP5 itrim ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP6 itrim ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP7 itrim ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPHa half ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units in series give half an LSB, which centres the untrimmed trip point at code 8
-XMPHb itrim ib half vdd sky130_fd_pr__pfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPHa half ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two double units in series give one more LSB, which centres the untrimmed trip point at code 8
+XMPHb itrim ib half vdd sky130_fd_pr__pfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BINARY SINKS
 XMN0_0 d0 nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ separate units, L 16 for matching
