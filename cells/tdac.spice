@@ -16,7 +16,7 @@ XMP4 itrim ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2
 XMP5 itrim ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP6 itrim ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP7 itrim ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPHa half ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two double units in series give one more LSB, which centres the untrimmed trip point at code 8
+XMPHa half ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two double units in series, one LSB, lower the untrimmed trip point at code 8 toward 150 e-
 XMPHb itrim ib half vdd sky130_fd_pr__pfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BINARY SINKS

@@ -911,3 +911,113 @@ shaper) and ``startup`` at tt:
 
 The first would need the fast-mode balance of the holder tuned again at every corner, which is
 the open ``ready`` case above. The holder stays as drawn, and the case stays listed.
+
+Test capacitor drawn at 2 um
+----------------------------
+
+The kit's generator for ``cap_mim_m3_1`` floors w and l at 2 um and only prints a warning, so a
+request for the 1.07 um test capacitor drew a 2 x 2 um unit of about 8.6 fF. A one-unit Magic
+script found it before the first build of the core, so no bench ran on it. ``layout/csa_core.tcl``
+now lowers the generator's floor to 1 um, the kit's minimum MIM width, and the extraction of
+``signoff extract signoff/csa.toml csa_core`` shows w = l = 1.07 with LVS matched.
+
+The first Magic DRC of the new core also found the metal3 pads of the tp via stack 0.315 um from
+the bottom plate of column 5, which is wider than 3 um and asks 0.4 um (met3.3d). The pads were
+moved 0.1 um away from the column, and DRC in Magic and KLayout then gave zero errors in
+``signoff run signoff/csa.toml``.
+
+Where Ct can go
+---------------
+
+The plan put Ct beside the array and away from pz, but the pz straps, joined above and below the
+array, ring Cf, and every dummy and every place outside the array lies beyond them. From there
+``in`` would cross a pz strap or run 24 um over the out plates, about 4 fF onto Cf. The channel
+beside the ``in`` stack was 2.24 um wide, and capm needs 1.34 um to unrelated metal3. The two
+channels beside Cf are now 2.4 um wider, alike on both sides so the array stays symmetric about Cf,
+and Ct stands in the left one under the ``in`` stack. Every unit keeps its size, neighbours and
+stub, and pz to out moved from 237.1 to 233.8 fF (+0.17% on the Cpz to Cf ratio).
+
+Ct on the extracted core
+------------------------
+
+The extraction adds 0.27 fF of wiring between tp and in to Ct's 2.98 fF, so a replica unit of the
+kit's capacitor read the injected charge 9% high against Ct times Vt. Most of it lies at the edge
+of Ct's capm, over its own bottom plate, where the kit's perimeter term may already count part of
+it. The testmode bench therefore measures Ct at the corner on a second core in the same deck, its
+plate on a ramp and its input held, which reads the plate's whole coupling to ``in``: 3.25 fF at
+tt on the extracted core (``signoff sim signoff/faixel.toml testmode --corner tt``). A tester
+calibrates Vt per chip at two levels, which takes this in with the rest of the gain.
+
+References in the test-mode bench
+---------------------------------
+
+The first orders of the ``testmode`` bench (schematic core) put the charge error of a test pulse
+up to 1.7%, and none of it was the injection:
+
+- The 150 e- reference came 10 us after the 150 e- test pulse. At ss_cold the shaped tail was
+  still 50 uV and falling at 50 uV/us, so the reference read low and the test charge +1.4%.
+- The CSA output returns from a photon over hundreds of us through Mf. At ff_hot the 8400 e-
+  reference, fired 34 mV above rest after two 1616 e- photons, reached +116 mV, where the gain is
+  compressed, and the test charge read +1.7%.
+
+Each reference now comes at least 12 us after a pulse of its size and 25 us after 8400 e-, and
+every reference and every rising edge of test_en starts within about 20 mV of the output's rest
+level. A scratch deck of the same front end gave +0.56% at ff_hot against a reference fired
+from rest, and the bench's order gives +1.1%.
+
+Second hit after an overload
+----------------------------
+
+In ``signoff sim signoff/faixel.toml overload --corner ff_hot --schematic`` (84000 e-, rst 3.5 us
+later, 1616 e- 50 us after the overload) the photon fired hit but was neither armed nor flagged,
+and the bus moved by -0.001 mV across it. The stretcher was still holding 1.03 V above VBL with
+peak high.
+
+rst had restored the stretcher. In a scratch copy of the deck that saved its nodes, 1 us after rst
+the store and zero sat at 0.244 V, chg and cz at 0.597 V, arm and peak were low and the clamp and
+the idle loop were on, as before the overload. Resets from 8.5 to 51 us after the overload gave
+the next photon within 0.2%. The overload holds the CSA output at vdd until about 12 us, and when
+it leaves the rail the shaper gives a second pulse of up to 1.57 V. At ff_hot sh falls to 0.243 V
+between the two pulses, 15 mV under the threshold, so hit falls at 7.1 us and rises again at
+8.8 us. That second edge came after rst and armed the stretcher, which tracked to its ceiling
+(store 1.28 V, chg 45 mV under vdd), raised peak at 17 us and kept the value until the next rst.
+At tt and ss_cold sh stays 31 and 7 mV above the threshold between the pulses, and hit stays high.
+
+Fix: an overload is latched when chg comes within about 0.15 V of vdd. It is sensed by an lvt
+PMOS on the gate of the output mirror at a hundredth of its current density, and the stretcher
+does not arm again until hit has been low for 4 to 10 us (50 nA into 0.5 pF), whatever rst does.
+A full-scale pulse keeps chg at least 0.47 V under vdd at ss_cold. A first timer of 0.4 pF gave
+only 3.2 us of hold-off at ff_hot against the 1.7 us between the two hits, so it is 0.5 pF. On the
+schematic at tt and ff_hot the stretcher's loop margins, droop, linearity, late photon and the
+held error of 16 seeds at tt (worst 0.430 mV against 0.439 mV before) are unchanged within 0.3 deg
+and 0.01 mV. The cost is that a photon within the hold-off after an overload's last hit is not
+armed, and a reset in the first 0.3 us of an overload, before chg pins, is not covered.
+
+We also found that the 274 e- photon reads 2.3% under its shaped peak at ss_cold with no overload
+at all (0.27 mV of read-back residue, which ``small_held_error`` judges on the bus), so the
+``overload`` bench judges each photon against the same photon held before the overload.
+
+Threshold centre with new mismatch draws
+----------------------------------------
+
+The test switches, the test capacitor and the overload latch add devices, so every seed got new
+draws (see above). The first whole run on the new netlist gave a mean untrimmed trip point of
+179.2, 203.3 and 164.1 e- at tt, ss_cold and ff_hot, with a spread of 70.8, 81.4 and 64.6 e- rms,
+so ``threshold_centre`` (110 to 190 e-) missed at ss_cold. On the old draws the same rows had given
+146.5, 165.3 and 134.7 e- with 122.0, 137.8 and 111.8 e- rms, so the move of the mean is the
+30 to 40 e- that a new set of draws brings.
+
+The attempts, each from the trim bench of a run of ``.ci/run`` on a clean clone (the first run
+was stopped after its trim bench, the second ran whole):
+
+- The new netlist as it was: 179.2, 203.3 and 164.1 e-.
+- The series pair of the trim DAC's mid-scale source at twice the width, one LSB in place of half
+  of one, which the first centring fix (above) found to lower every trip point by about 1 mV. The
+  pair keeps its place in the netlist, and the spreads (70.7, 81.3 and 64.6 e- rms) show that the
+  draws stayed the same. The mean moved by only 3.4, 4.4 and 3.6 e-, to 175.8, 198.9 and 160.5 e-,
+  so ss_cold still misses by 8.9 e-. Why the extra half LSB moves the trip point five times less
+  than the first one has not been found.
+
+The row stands in ``signoff/pending`` with its best figure. The trimmed spread stays met (10.6 to
+11.6 e- rms) and every seed still takes a 274 e- photon at its trimmed code, so the codes reach
+every seed. The repair of the untrimmed spread reworks the offset terms and the centring.
