@@ -150,7 +150,8 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
      - Baseline holder with a standard-VT return mirror (baseline within 1 mV of VBL); vth set
        per corner from the nominal channel's baseline; search from the first quiet code.
      - own rows ``baseline`` and ``threshold_centre``; ``threshold_spread`` on every seed.
-     - baseline within 0.7 mV, untrimmed mean 135 to 165 e-, spread 12.6 to 14.8 e- rms, met
+     - baseline within 0.7 mV and spread 10.6 to 11.6 e- rms, met; untrimmed mean 160.5 to
+       198.9 e-, missed at ss_cold after new mismatch draws (``signoff/pending``)
    * - 16
      - Small pulses failed over mismatch: a flag without its value, a seed that never fired, a
        seed held 20% high.
@@ -164,7 +165,7 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
      - medium
      - Mf of 6.25 times the gate area at the same W/L, copied by every Mz.
      - ``pz_undershoot_spread``, ``pz_undershoot_worst`` and ``pz_residue_spread`` over 16 seeds.
-     - worst seed 0.90% undershoot; residue 0.39% rms
+     - worst seed 0.82% undershoot; residue 0.50% rms
    * - 18
      - The kit's model gives Mf less noise than 2qI.
      - medium
@@ -202,7 +203,7 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
      - medium
      - ``XCf in out`` and ``XCpz<i> pz out``.
      - LVS of ``csa_core`` in ``signoff run signoff/csa.toml``.
-     - netgen matches 203 devices and 7 ports
+     - netgen matches 204 devices and 8 ports (with Ct and tp)
    * - 24
      - A photon tracked to its peak was lost after disarming, depending on its history and on the
        simulator's step.
@@ -211,3 +212,80 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
        peak latch.
      - own rows ``photon_sequence`` (every corner) and ``photon_sequence_step`` (2 and 20 ns).
      - met: 5 of 5 photons at every corner, and at 2, 5 and 20 ns at tt
+   * - 25
+     - A CR-RC fit of the AC transfer misplaces the shaped peak by 2 to 9%, because the shaper is
+       two 0.87 us stages with about 0.13 us of amplifier lag, and the AC run from the anode
+       already holds the CSA gain.
+     - high
+     - The model takes the gain and peaking time from a short small-charge transient of the csa
+       and shaper; the AC transfer serves only the noise indices.
+     - model tests on a synthetic CR·RC with 150 ns of lag; ``model_agreement`` at every corner.
+     - model not built yet (``signoff/pending``)
+   * - 26
+     - A sequencer bench that requires the model's best code fails by chance, since the decision
+       between two codes has about 4.4 e- of noise at 32 pulses.
+     - medium
+     - Either code within 10 e- of the midpoint, the best code outside it, range_err only beyond
+       10 e- past the end trip points, several seeds.
+     - sequencer bench channels at the midpoint ±2 e- and ±15 e-; the planted logic fault.
+     - sequencer not built yet (``signoff/pending``)
+   * - 27
+     - The successive approximation never counts code 0 and counts c + 1 twice, so channels at
+       codes 0 and 1 and past the range end share one trial history.
+     - medium
+     - Code 0 counted only when every trial failed, no code counted twice, at most 5 trial codes
+       (160 pulses).
+     - sequencer bench with both channels and a count of pulses per search.
+     - sequencer not built yet (``signoff/pending``)
+   * - 28
+     - A full-swing test_en edge couples into the input (1 aF is 11 e-), and the plate returns to
+       the channel's vss while Vt refers to the tester's ground (1 mV is 19 e-).
+     - medium
+     - Ct drawn in ``csa_core`` with its plate as the port ``tp``, the enable pair complementary
+       and outside the core, Vt calibrated at two levels.
+     - own rows ``test_offset`` (a test_en pulse at Vt = 0, extracted core) and ``test_charge``
+       (charge against Ct·Vt, Ct measured at the corner), ``test_edges`` and ``probe``.
+     - test charge within 1.1%, offset under 0.01 e-, edges and probe met at every corner
+       (extracted core; ss_cold on the schematic, see ``README.md``); the enable pair is a
+       schematic with no drawn route, listed in ``signoff/pending`` (``testinj_layout``)
+   * - 29
+     - Codes 0 to 15 reach trip points of about -130 to 470 e-, against an untrimmed spread of
+       112 to 138 e- rms, so 1 to 3% of channels cannot be trimmed.
+     - medium
+     - The offset terms beyond the comparator pair are found and reduced to at most 85 e- rms.
+     - own row on ``trim.untrimmed_e`` (sigma over 16 seeds, every corner); model channels at
+       ±3.5 sigma in the sequencer bench.
+     - not built yet (``signoff/pending``)
+   * - 30
+     - Noise terms fitted to the CSA input branch alone read ENC about 38% low.
+     - medium
+     - The series, 1/f and parallel terms are fitted to the whole front end's noise, referred to
+       the anode.
+     - own row on the model's ENC against its own .noise (within 5%, every corner).
+     - model not built yet (``signoff/pending``)
+   * - 31
+     - The bias reference makes 17 to 25% of the output noise power through unfiltered mirrors.
+     - medium
+     - Every mirror gate that carries the reference into the signal path is filtered.
+     - own row on the ``noise`` bench's bias share (at most 2%, every corner and temperature).
+     - not built yet (``signoff/pending``)
+   * - 32
+     - At ss_cold a second DC state holds pz 0.16 V high and stage 1 out of regulation, and the
+       readiness check cannot tell it apart.
+     - medium
+     - Readiness also holds pz and stage 1's output; the loop that keeps stage 1 out of
+       regulation is removed.
+     - ``startup`` prints pz and stage 1's output; a deck started from the second state returns
+       within 1 ms at ss_cold.
+     - not built yet (``signoff/pending``)
+   * - 33
+     - After 84000 e- and a reset, the next 1616 e- photon at ff_hot is flagged but nothing is held
+       on the bus.
+     - high
+     - After an overload (chg pinned near vdd with the store at its ceiling) the stretcher arms
+       again only once hit has been low for about 6 us, and rst does not shorten the wait, so the
+       second hit that the CSA gives when it leaves its rail cannot arm it after the reset.
+     - own row ``overload_recovery``: 84000 e-, a reset, then 1616 and 274 e-, each held within 2%
+       and flagged, at every corner.
+     - met at every corner on the extracted core: both photons within 0.31% of the same photons
+       held before the overload

@@ -27,24 +27,51 @@ photon.
  (det)   │   │ M1, fold, Cf Mf Ms│        stage 1, 2   │     ▲ vth, itrim ◄── tdac ◄── trim[3:0]
  40 fF   │   │ load,     100 Mz  │        baseline     ├──► stretcher ──hold──► buffer ──► bus (1 pF)
  ileak   │   │ gate OTA  100 Cpz │        holder       │     ▲ hit, rst ──► peak  ▲ sel, probe
-         │   └──────────────────┘                      └──────────────────────────┘ (probe: sh)
+         │   │           Ct 3 fF │                     └──────────────────────────┘ (probe: sh)
+         │   └────────────▲─────┘
+         │                tp ◄── testinj ◄── test_en, test_in
  bias ───┴── 1 uA into each block, and por
 ```
 
 | Cell | File | Ports | Function |
 |---|---|---|---|
 | bias | cells/bias.spice | ib_csa ib_shaper ib_disc ib_tdac ib_stretcher ib_buffer por vdd vss | beta multiplier with start-up, 1 uA sunk from each block, power-on timer (por) without a latch |
-| csa | cells/csa.spice | in out pz por vdd vss ib | csa_amp and csa_core, with a 0 V meter of the feedback current |
+| csa | cells/csa.spice | in out pz tp por vdd vss ib | csa_amp and csa_core, with a 0 V meter of the feedback current |
 | csa_amp | cells/csa_amp.spice | in out g gset vrep por vdd vss ib | lvt PMOS folded cascode, bias and gate filters, common-gate OTA, slow release of the gate after por |
-| csa_core | cells/csa_core.spice | in out pz g gset vrep vss | Cf 20 fF, Mf, Ms, 100 Mz (pfet_01v8, 1.05/15), 100 Cpz units; drawn by `layout/csa_core.tcl` |
+| csa_core | cells/csa_core.spice | in out pz g gset vrep tp vss | Cf 20 fF, Mf, Ms, 100 Mz (pfet_01v8, 1.05/15), 100 Cpz units, test capacitor Ct (one 1.07 x 1.07 um MIM, about 3 fF, bottom plate on tp); drawn by `layout/csa_core.tcl` |
 | shaper | cells/shaper.spice | pz sh vbl por vdd vss ib | CR stage, RC stage (gain 5.7), baseline holder with a fast mode that ends on its own later timer |
 | disc | cells/disc.spice | sh vth itrim hit vdd vddd vss ib | continuous-time comparator, 1.2 mV hysteresis |
 | tdac | cells/tdac.spice | trim0 trim1 trim2 trim3 itrim vdd vddd vss ib | 4-bit threshold trim, about 2 mV a step, code 8 at mid-scale, a higher code raises the threshold |
 | stretcher | cells/stretcher.spice | sh hit rst hold peak vbl vdd vddd vss ib | two-phase peak detector on 1 pF that reads its store back through the same pair, armed on the rising edge of hit, peak from its own decision; between pulses a slow loop sets the store's clamp level so that hold reads VBL |
-| buffer | cells/buffer.spice | hold sh probe sel bus vdd vddd vss ib | lvt PMOS follower and bus switch |
-| channel | cells/channel.spice | in bus hit peak rst trim0 trim1 trim2 trim3 sel probe vth vbl vdd vddd vss | top level, no devices |
+| buffer | cells/buffer.spice | hold sh probe sel bus vdd vddd vss ib | lvt PMOS follower and bus switch; probe puts sh on the follower in place of hold |
+| testinj | cells/testinj.spice | test_in test_en tp vddd vss | plate switches of Ct: tp on test_in while test_en is high, on vss while it is low, from one complementary enable pair |
+| channel | cells/channel.spice | in bus hit peak rst trim0 trim1 trim2 trim3 sel probe test_en test_in vth vbl vdd vddd vss | top level, no devices |
 
-Test injection (testinj) and its probe mode are not built yet.
+## Test mode
+
+A tester fires a test pulse by holding `test_in` at a DC level Vt and pulling `test_en` low. While
+`test_en` is high the plate of Ct follows `test_in`, and on the falling edge it returns to vss, so
+Ct·Vt of electrons leave the CSA input as a photon's would. No switch touches the input node. The
+rising edge before each pulse injects the same charge of the other sign, which the channel shapes
+as a negative lobe, so the two edges must be at least 10 us apart. A tester that steps `test_in`
+itself with `test_en` held high gives the same charge.
+
+| Charge (e-) | Vt at the nominal Ct (mV) |
+|---|---|
+| 150 | 8.0 |
+| 1616 | 86 |
+| 8400 | 449 |
+
+Ct is a small unit dominated by its perimeter, so it moves by +29% and -24% over the MIM corners
+(kit model, 3.86 fF at ss_cold and 2.25 fF at ff_hot against 2.98 fF at tt) and its mismatch is
+about 2.7%. On the extracted core the wiring adds 0.27 fF between tp and `in`, so the plate couples
+3.25 fF into the input at tt. The `testmode` bench measures that coupling at each corner on a
+second core in the same deck, its plate on a ramp and its input held, and compares every test
+charge with it. The tester therefore calibrates Vt per chip at two levels against
+known lines, which also removes the offset between the channel's vss and the tester's ground
+(19 e- per mV). With `probe` high, the buffer puts sh on the bus in place of the held value, so the
+shaped pulse can be seen through the same follower and bus switch. Probe and sel are static in
+test mode.
 
 ## CSA core layout
 
@@ -54,7 +81,12 @@ kit's own devices with `magic::gencell` and draws the straps, and writes
 at the centre of the middle row and a dummy at each row end, and Ms beside the rows in the same
 well. Above them a 13 x 13 array of MIM units holds Cf at the centre, the 100 Cpz units and a
 ring of dummies. Every bottom plate is on `out`, pz runs on metal4 between the columns, and `in`
-is a via stack from the Mf drain to Cf's top plate. The cell is 90.1 x 62.6 um (5635 um2).
+is a via stack from the Mf drain to Cf's top plate. The two channels beside Cf are 2.4 um wider
+than the others, so the array stays symmetric about Cf and the left one holds the test capacitor
+Ct under the `in` stack. `in` reaches Ct's top plate through 1.7 um of metal4 and crosses no pz
+strap, and `tp` runs down the channel to the bottom edge. The kit's MIM generator floors w and l at
+2 um and silently draws a 2 x 2 um unit below that, so the script lowers its floor to the 1 um of
+the kit's minimum MIM width. The cell is 94.9 x 62.6 um (5935 um2).
 `signoff/csa.toml` judges its DRC (Magic and the kit's KLayout deck), its LVS (netgen) and the
 ENC of the channel with the extracted core, and `signoff/faixel.toml` simulates the extracted
 core in every bench. The plot is made by `make layout-plot`.
@@ -63,36 +95,45 @@ core in every bench. The plot is made by `make layout-plot`.
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of both configurations at this revision
-(`make signoff`), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
--20 C, high R and C) and ff_hot (ff, 1.9 V, 60 C, low R and C). The CSA core is simulated from
-its extracted layout in every bench, and every other block from its schematic. No model exists
-yet. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
+The figures below come from a run of `.ci/run` (`make check`, both configurations whole) on a
+clean clone of the commit that widened the trim DAC's mid-scale pair, the last circuit change,
+at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C)
+and ff_hot (ff, 1.9 V, 60 C, low R and C), except where a row says otherwise. The CSA core is
+simulated from its extracted layout in every bench, and every other block from its schematic.
+No model exists yet. Rows that are not met are listed with their reasons in `signoff/pending`,
+which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, function: 1616 e- shaped, discriminated, held and flagged | 1 | 1 | 1 | 1 | met |
-| enc (e- rms, 40 fF, 5 pA, at -20 C and 60 C) | at most 30 | 22.6 and 25.2 | 23.2 and 25.6 | 22.4 and 24.9 | met |
-| enc_extracted (`signoff/csa.toml`, the same runs) | at most 30 | 22.6 and 25.2 | 23.2 and 25.6 | 22.4 and 24.9 | met |
-| pz_undershoot (% of peak, 8400 e-, 0, 5 and 20 pA) | at most 1 | 0.00, 0.16, 0.39 | 0, 0.12, 0.30 | 0.00, 0.14, 0.27 | met |
-| linearity (% of full scale, 840 to 8400 e-) | at most 1 | 0.03 | 0.07 | 0.19 | met |
+| enc (e- rms, 40 fF, 5 pA, at -20 C and 60 C) | at most 30 | 22.9 and 25.6 | 23.6 and 26.1 | 22.7 and 25.3 | met |
+| enc_extracted (`signoff/csa.toml`, the same runs) | at most 30 | 22.9 and 25.6 | 23.6 and 26.1 | 22.7 and 25.3 | met |
+| pz_undershoot (% of peak, 8400 e-, 0, 5 and 20 pA) | at most 1 | 0.00, 0.18, 0.42 | 0, 0.13, 0.32 | 0.00, 0.16, 0.30 | met |
+| linearity (% of full scale, 840 to 8400 e-) | at most 1 | 0.03 | 0.05 | 0.20 | met |
 | droop (% of full scale over 20 us, 60 C) | at most 0.5 | 0.0005 | 0.0006 | 0.0006 | met |
-| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 12.6 | 12.7 | 14.8 | met |
-| threshold_spread_untrimmed (e- rms, reported) | none | 122.0 | 137.8 | 111.8 | reported |
+| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 10.6 | 10.9 | 11.6 | met |
+| threshold_spread_untrimmed (e- rms, reported) | none | 70.7 | 81.3 | 64.6 | reported |
 | power (uW) | at most 300 | 272.5 | | | met |
 | stability (smallest phase margin, deg) | at least 45 | 50.0 | 52.4 | 50.8 | met |
-| startup (us after the ramp, 1 us and 100 us ramps) | at most 20 | 3.8 and 0 | 5.2 and 0 | 2.8 and 0 | met |
-| pz_undershoot_spread (20 pA, 16 seeds at tt, reported) | none | 0.23 rms | | | reported |
+| startup (us after the ramp, 1 us and 100 us ramps) | at most 20 | 3.8 and 0 | 5.3 and 0 | 2.8 and 0 | met |
+| pz_undershoot_spread (20 pA, 16 seeds at tt, reported) | none | 0.24 rms | | | reported |
 | model_agreement, enc_model, line_width, sequencer and flow rows | | | | | not built |
 
-The project's own rows, from the design review:
+The project's own rows, from the design review. The test-mode and overload rows come from
+`signoff sim signoff/faixel.toml testmode` and `overload` on the extracted core, before the trim
+DAC's last change: testmode at tt also before the stretcher's overload hold-off, and testmode at
+ss_cold on the schematic with a replica unit for Ct, since the run of `.ci/run` named above had
+not reached these benches when this table was written. In brackets: the held shift of the 1616
+and 274 e- photons after the overload against the same photons before it.
+
+
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | ready (us after the ramp, 0 and 5 pA, both ramps) | at most 1000 | 582 to 622 | 677 to 705 | 420 to 474 | met |
 | startup_function (1616 e- after the ramp) | 1 | 1 | 1 | 1 | met |
 | baseline (V, 0, 5 and 20 pA) | 0.249 to 0.251 | 0.2506 | 0.2506 to 0.2507 | 0.2505 | met |
-| threshold_centre (mean untrimmed trip point, 16 seeds) | 110 to 190 e- | 146.5 | 165.3 | 134.7 | met |
+| threshold_centre (mean untrimmed trip point, 16 seeds) | 110 to 190 e- | 175.8 | 198.9 | 160.5 | missed at ss_cold, pending |
 | small_pulse (274 e- at each seed's trimmed code, 16 seeds at tt) | 1 on every seed | 16 of 16 | | | met |
 | small_held_error (274 e- on the bus, 16 seeds at tt) | at most 0.6 mV | 16 of 16, worst 0.45 | | | met |
 | reset_inside, reset_after, pileup | 1 | 1 | 1 | 1 | met |
@@ -100,9 +141,14 @@ The project's own rows, from the design review:
 | photon_sequence (274 to 8400 e-, rst after each) | 1 | 5 of 5 | 5 of 5 | 5 of 5 | met |
 | photon_sequence_step (2 and 20 ns step at tt) | 1 | 5 of 5 at both | | | met |
 | detector_current (% from ileak) | at most 5 | 0.12 at most | 0.09 at most | 0.14 at most | met |
-| pz_residue_spread (% of peak, 20 pA, 16 seeds, reported) | none | 0.39 rms | | | reported |
-| pz_undershoot_worst (% of peak, 20 pA, 16 seeds, stretch row) | at most 1 | 0.90 | | | met |
+| pz_residue_spread (% of peak, 20 pA, 16 seeds, reported) | none | 0.50 rms | | | reported |
+| pz_undershoot_worst (% of peak, 20 pA, 16 seeds, stretch row) | at most 1 | 0.82 | | | met |
 | pz_offset (% of peak, 2 mV offset at 20 pA, reported) | none | 0.39 | | | reported |
+| test_charge (largest error of 150, 1616 and 8400 e- test pulses against Ct·Vt, %) | at most 3 | 1.08 | 1.00 (schematic) | 1.10 | met |
+| test_edges (no hit on a rising edge of test_en, one hit and flag on each falling edge) | 1 | 1 | 1 (schematic) | 1 | met |
+| test_offset (charge of a test_en pulse at Vt = 0, e-) | at most 1.5 | 0.0003 | 0.006 (schematic) | 0.0002 | met |
+| probe (bus reading of the shaped peak against the shaped peak, %) | at most 5 | 1.70 | 1.89 (schematic) | 1.69 | met |
+| overload_recovery (1616 and 274 e- after 84000 e- and a reset, held within 2% of the same photons before it, and flagged) | 1 | 1 (-0.04, -0.15%) | 1 (-0.08, -0.10%) | 1 (+0.31, +0.26%) | met |
 
 The CSA runs at an open-loop gain of about 1260, 1480 and 370 at 1 kHz (tt, ss_cold, ff_hot,
 scratch AC decks of the schematic), so the charge that its input keeps no longer returns as a
@@ -112,15 +158,17 @@ at ss_cold and 165 to 172 mV at ff_hot (-20 C and 60 C), and the noise groups ou
 ones stay under 1.1% of the output noise power (`noise` bench of the same run). The one-device
 deck `benches/mf_noise.sp` gives Mf's .noise in saturation at about a tenth of 2qI, so the ENC
 above reads about 3% low at ff_hot. The plot shows one 1616 e- photon at every stage at tt, from
-`make show` of the first cut (schematic); it has not been remade for this revision.
+`make show` at this revision (extracted CSA core with Ct, schematic elsewhere).
 
 ![1616 e- at every stage](doc/chain_tt.png)
 
 The crossings of the ranges that the locked corners leave out (ss at 60 C, ff at -20 C, ff at
 60 C with 1.7 V, sf and fs, high R and C with ff, low with ss) are run outside CI by
 `make crossed` (`benches/crossed.toml`), which records its results, failures too, in
-`doc/crossed_corners.txt`. The run of this revision (extracted core, 2 seeds where a row has
-samples, 16 seeds for the trim search) meets pz_undershoot, power, stability, startup,
+`doc/crossed_corners.txt`. Its last run was made before the test capacitor, the test switches,
+the overload hold-off and the trim DAC's new mid-scale source, and `make crossed` has not been
+run since, so its record and the misses below are of that circuit. That run (extracted core,
+2 seeds where a row has samples, 16 seeds for the trim search) meets pz_undershoot, power, stability, startup,
 late_photon, detector_current, threshold_spread (19.4 e- rms at worst, at ff_rc_high) and
 threshold_centre (132 to 171 e-) at every crossing. It misses these, each listed in
 `signoff/pending` with its attempts in `doc/failures.rst`:
