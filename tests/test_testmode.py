@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 import testmode  # noqa: E402
-from chainwaves import HIGH, SHIFT, STEP, VBL, crrc  # noqa: E402
+from chainwaves import HIGH, SHIFT, STEP, VBL, crrc, write  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -82,15 +82,6 @@ def record(errors=(0.0, 0.0, 0.0), ct=CT, offset_e=0.0, probe_gain=1.0, rise_hit
     return {"time": time, "v(xdut.sh)": sh, "v(xdut.out)": out, "v(bus)": bus, "v(hit)": hit, "v(peak)": peak,
             "v(rst)": rst, "v(probe)": probe, "v(test_en)": test_en, "v(test_in)": test_in, "v(ctm)": ramp,
             "i(vcin)": current}
-
-
-def write(path, table):
-    names = list(table)
-    rows = np.column_stack([table[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 # CHARGE
