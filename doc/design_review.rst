@@ -159,7 +159,7 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
      - Two-phase stretcher that reads its store back through the same pair; 274 e- judged at each
        seed's trimmed code.
      - own rows ``small_pulse`` (trim bench) and ``small_held_error`` (chain, on the bus).
-     - small_pulse 16 of 16; small_held_error 16 of 16, worst 0.45 mV, met
+     - small_pulse 16 of 16; small_held_error 16 of 16, worst 0.27 mV, met
    * - 17
      - Pole-zero undershoot spread of 0.5% rms at 20 pA from one small Mf.
      - medium
@@ -197,7 +197,7 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
      - Held error at most 0.6 mV including its systematic part, measured on the bus. Between
        pulses a slow loop sets the store's clamp level so that hold reads VBL.
      - own row ``small_held_error``.
-     - 16 of 16 within 0.6 mV, worst 0.45 mV, met
+     - 16 of 16 within 0.6 mV, worst 0.27 mV, met
    * - 23
      - The MIMs were written with the top plate on the CSA output.
      - medium

@@ -124,7 +124,9 @@ The project's own rows, from the design review. The test-mode and overload rows 
 DAC's last change: testmode at tt also before the stretcher's overload hold-off, and testmode at
 ss_cold on the schematic with a replica unit for Ct, since the run of `.ci/run` named above had
 not reached these benches when this table was written. In brackets: the held shift of the 1616
-and 274 e- photons after the overload against the same photons before it.
+and 274 e- photons after the overload against the same photons before it. The ready,
+startup_function and photon_sequence rows had not finished in that run either, and keep the
+figures of the whole run before the test mode.
 
 
 
@@ -135,7 +137,7 @@ and 274 e- photons after the overload against the same photons before it.
 | baseline (V, 0, 5 and 20 pA) | 0.249 to 0.251 | 0.2506 | 0.2506 to 0.2507 | 0.2505 | met |
 | threshold_centre (mean untrimmed trip point, 16 seeds) | 110 to 190 e- | 175.8 | 198.9 | 160.5 | missed at ss_cold, pending |
 | small_pulse (274 e- at each seed's trimmed code, 16 seeds at tt) | 1 on every seed | 16 of 16 | | | met |
-| small_held_error (274 e- on the bus, 16 seeds at tt) | at most 0.6 mV | 16 of 16, worst 0.45 | | | met |
+| small_held_error (274 e- on the bus, 16 seeds at tt) | at most 0.6 mV | 16 of 16, worst 0.27 | | | met |
 | reset_inside, reset_after, pileup | 1 | 1 | 1 | 1 | met |
 | late_photon (274 e- 2 ms after rst, 60 C) | 1 | 1 | 1 | 1 | met |
 | photon_sequence (274 to 8400 e-, rst after each) | 1 | 5 of 5 | 5 of 5 | 5 of 5 | met |
@@ -153,7 +155,7 @@ and 274 e- photons after the overload against the same photons before it.
 The CSA runs at an open-loop gain of about 1260, 1480 and 370 at 1 kHz (tt, ss_cold, ff_hot,
 scratch AC decks of the schematic), so the charge that its input keeps no longer returns as a
 tail. The residue that is left is an undershoot set by the wiring of the drawn core, which adds
-about 3% to Cpz (237 fF from pz to out). VSD(Mf) at 5 pA is 155 to 165 mV at tt, 146 to 155 mV
+about 3% to Cpz (234 fF from pz to out). VSD(Mf) at 5 pA is 155 to 165 mV at tt, 146 to 155 mV
 at ss_cold and 165 to 172 mV at ff_hot (-20 C and 60 C), and the noise groups outside the named
 ones stay under 1.1% of the output noise power (`noise` bench of the same run). The one-device
 deck `benches/mf_noise.sp` gives Mf's .noise in saturation at about a tenth of 2qI, so the ENC
