@@ -124,15 +124,15 @@ The project's own rows, from the design review. The test-mode and overload rows 
 DAC's last change: testmode at tt also before the stretcher's overload hold-off, and testmode at
 ss_cold on the schematic with a replica unit for Ct, since the run of `.ci/run` named above had
 not reached these benches when this table was written. In brackets: the held shift of the 1616
-and 274 e- photons after the overload against the same photons before it. The ready,
-startup_function and photon_sequence rows had not finished in that run either, and keep the
-figures of the whole run before the test mode.
+and 274 e- photons after the overload against the same photons before it. The 2 ns case of
+photon_sequence_step had not finished in that run either, and keeps the figure of the whole run
+before the test mode.
 
 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ready (us after the ramp, 0 and 5 pA, both ramps) | at most 1000 | 582 to 622 | 677 to 705 | 420 to 474 | met |
+| ready (us after the ramp, 0 and 5 pA, both ramps) | at most 1000 | 582 to 621 | 677 to 706 | 422 to 474 | met |
 | startup_function (1616 e- after the ramp) | 1 | 1 | 1 | 1 | met |
 | baseline (V, 0, 5 and 20 pA) | 0.249 to 0.251 | 0.2506 | 0.2506 to 0.2507 | 0.2505 | met |
 | threshold_centre (mean untrimmed trip point, 16 seeds) | 110 to 190 e- | 175.8 | 198.9 | 160.5 | missed at ss_cold, pending |
@@ -145,7 +145,7 @@ figures of the whole run before the test mode.
 | detector_current (% from ileak) | at most 5 | 0.12 at most | 0.09 at most | 0.14 at most | met |
 | pz_residue_spread (% of peak, 20 pA, 16 seeds, reported) | none | 0.50 rms | | | reported |
 | pz_undershoot_worst (% of peak, 20 pA, 16 seeds, stretch row) | at most 1 | 0.82 | | | met |
-| pz_offset (% of peak, 2 mV offset at 20 pA, reported) | none | 0.39 | | | reported |
+| pz_offset (% of peak, 2 mV offset at 20 pA, reported) | none | 0.42 | | | reported |
 | test_charge (largest error of 150, 1616 and 8400 e- test pulses against Ct·Vt, %) | at most 3 | 1.08 | 1.00 (schematic) | 1.10 | met |
 | test_edges (no hit on a rising edge of test_en, one hit and flag on each falling edge) | 1 | 1 | 1 (schematic) | 1 | met |
 | test_offset (charge of a test_en pulse at Vt = 0, e-) | at most 1.5 | 0.0003 | 0.006 (schematic) | 0.0002 | met |
