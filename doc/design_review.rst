@@ -245,9 +245,9 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
        and outside the core, Vt calibrated at two levels.
      - own rows ``test_offset`` (a test_en pulse at Vt = 0, extracted core) and ``test_charge``
        (charge against Ct·Vt, Ct measured at the corner), ``test_edges`` and ``probe``.
-     - test charge within 1.1%, offset under 0.01 e-, edges and probe met at every corner
-       (extracted core; ss_cold on the schematic, see ``README.md``); the enable pair is a
-       schematic with no drawn route, listed in ``signoff/pending`` (``testinj_layout``)
+     - test charge within 1.95%, offset under 0.004 e-, edges and probe met at every corner on
+       the extracted core; the enable pair is a schematic with no drawn route, listed in
+       ``signoff/pending`` (``testinj_layout``)
    * - 29
      - Codes 0 to 15 reach trip points of about -130 to 470 e-, against an untrimmed spread of
        112 to 138 e- rms, so 1 to 3% of channels cannot be trimmed.
@@ -287,5 +287,5 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
        second hit that the CSA gives when it leaves its rail cannot arm it after the reset.
      - own row ``overload_recovery``: 84000 e-, a reset, then 1616 and 274 e-, each held within 2%
        and flagged, at every corner.
-     - met at every corner on the extracted core: both photons within 0.31% of the same photons
+     - met at every corner on the extracted core: both photons within 0.35% of the same photons
        held before the overload

@@ -65,7 +65,7 @@ itself with `test_en` held high gives the same charge.
 Ct is a small unit dominated by its perimeter, so it moves by +29% and -24% over the MIM corners
 (kit model, 3.86 fF at ss_cold and 2.25 fF at ff_hot against 2.98 fF at tt) and its mismatch is
 about 2.7%. On the extracted core the wiring adds 0.27 fF between tp and `in`, so the plate couples
-3.25 fF into the input at tt. The `testmode` bench measures that coupling at each corner on a
+3.25 fF into the input at tt (4.13 fF at ss_cold, 2.53 fF at ff_hot). The `testmode` bench measures that coupling at each corner on a
 second core in the same deck, its plate on a ramp and its input held, and compares every test
 charge with it. The tester therefore calibrates Vt per chip at two levels against
 known lines, which also removes the offset between the channel's vss and the tester's ground
@@ -119,12 +119,9 @@ which CI prints.
 | pz_undershoot_spread (20 pA, 16 seeds at tt, reported) | none | 0.24 rms | | | reported |
 | model_agreement, enc_model, line_width, sequencer and flow rows | | | | | not built |
 
-The project's own rows, from the design review. The test-mode and overload rows come from
-`signoff sim signoff/faixel.toml testmode` and `overload` on the extracted core, before the trim
-DAC's last change: testmode at tt also before the stretcher's overload hold-off, and testmode at
-ss_cold on the schematic with a replica unit for Ct, since the run of `.ci/run` named above had
-not reached these benches when this table was written. In brackets: the held shift of the 1616
-and 274 e- photons after the overload against the same photons before it. The 2 ns case of
+The project's own rows, from the design review, from the same run. In brackets: the held shift
+of the 1616 and 274 e- photons after the overload against the same photons before it. The
+plate's coupling to `in` that test_charge compares with was 3.25, 4.13 and 2.53 fF. The 2 ns case of
 photon_sequence_step had not finished in that run either, and keeps the figure of the whole run
 before the test mode.
 
@@ -146,11 +143,11 @@ before the test mode.
 | pz_residue_spread (% of peak, 20 pA, 16 seeds, reported) | none | 0.50 rms | | | reported |
 | pz_undershoot_worst (% of peak, 20 pA, 16 seeds, stretch row) | at most 1 | 0.82 | | | met |
 | pz_offset (% of peak, 2 mV offset at 20 pA, reported) | none | 0.42 | | | reported |
-| test_charge (largest error of 150, 1616 and 8400 e- test pulses against Ct·Vt, %) | at most 3 | 1.08 | 1.00 (schematic) | 1.10 | met |
-| test_edges (no hit on a rising edge of test_en, one hit and flag on each falling edge) | 1 | 1 | 1 (schematic) | 1 | met |
-| test_offset (charge of a test_en pulse at Vt = 0, e-) | at most 1.5 | 0.0003 | 0.006 (schematic) | 0.0002 | met |
-| probe (bus reading of the shaped peak against the shaped peak, %) | at most 5 | 1.70 | 1.89 (schematic) | 1.69 | met |
-| overload_recovery (1616 and 274 e- after 84000 e- and a reset, held within 2% of the same photons before it, and flagged) | 1 | 1 (-0.04, -0.15%) | 1 (-0.08, -0.10%) | 1 (+0.31, +0.26%) | met |
+| test_charge (largest error of 150, 1616 and 8400 e- test pulses against Ct·Vt, %) | at most 3 | 0.95 | 1.95 | 0.96 | met |
+| test_edges (no hit on a rising edge of test_en, one hit and flag on each falling edge) | 1 | 1 | 1 | 1 | met |
+| test_offset (charge of a test_en pulse at Vt = 0, e-) | at most 1.5 | 0.0002 | 0.0034 | 0.0003 | met |
+| probe (bus reading of the shaped peak against the shaped peak, %) | at most 5 | 1.70 | 1.89 | 1.69 | met |
+| overload_recovery (1616 and 274 e- after 84000 e- and a reset, held within 2% of the same photons before it, and flagged) | 1 | 1 (-0.04, -0.12%) | 1 (-0.08, -0.12%) | 1 (+0.31, +0.35%) | met |
 
 The CSA runs at an open-loop gain of about 1260, 1480 and 370 at 1 kHz (tt, ss_cold, ff_hot,
 scratch AC decks of the schematic), so the charge that its input keeps no longer returns as a
