@@ -1,5 +1,15 @@
 noise: ENC at the shaper output with 40 fF and 5 pA, from .noise over the gain of a 1616 e- transient
 .param ileak=5p
+
+* CSA WITH A METER OF THE FEEDBACK CURRENT
+* ngspice keeps the first definition of a subcircuit and ignores the later one in
+* cells/csa.spice, so this copy stands in for the product cell in this deck alone.
+.subckt csa in out pz tp por vdd vss ib
+xamp in out g gset vrep por vdd vss ib csa_amp
+xcore incore out pz g gset vrep tp vss csa_core
+Vmf in incore 0
+.ends csa
+
 .include frontend.spice
 * rst is high at the operating point, so the stretcher latches start cleared
 Vrst rst_src 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0)

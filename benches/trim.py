@@ -193,13 +193,7 @@ def last_row(text, names):
 
 def nodesets(nodes):
     return [f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items())
-            if not trim_dependent(name) and not metered(name)]
-
-
-def metered(node):
-    """The far side of the CSA's 0 V meter of the feedback current. A node set there and one on in
-    leave the two apart at the operating point, and the transient then shares the charge and kicks sh."""
-    return node == "xdut.xcsa.incore"
+            if not trim_dependent(name)]
 
 
 def trim_dependent(node):

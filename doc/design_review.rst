@@ -289,3 +289,9 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
        and flagged, at every corner.
      - met at every corner on the extracted core: both photons within 0.35% of the same photons
        held before the overload
+   * - 34
+     - A 0 V meter of Mf's current sat between csa_amp and csa_core in the product netlist.
+     - low
+     - The noise deck keeps its own metered copy of the cell.
+     - ``tests/test_cells.py`` fails on ideal elements in ``cells/``.
+     - met at tt, rows as before

@@ -1021,3 +1021,23 @@ was stopped after its trim bench, the second ran whole):
 The row stands in ``signoff/pending`` with its best figure. The trimmed spread stays met (10.6 to
 11.6 e- rms) and every seed still takes a 274 e- photon at its trimmed code, so the codes reach
 every seed. The repair of the untrimmed spread reworks the offset terms and the centring.
+
+Ideal meter in the CSA cell
+---------------------------
+
+Once the CSA core was simulated from its extraction, Mf lost its schematic name, so the noise
+bench read the feedback current through a 0 V source that ``cells/csa.spice`` placed between
+csa_amp and csa_core. The product netlist of the channel therefore carried an ideal source that
+no layout has, and nothing in ``tests/`` looked for one. Fix: the cell joins the two leaf cells
+directly, and ``benches/noise.sp`` defines its own copy of ``csa`` with the meter ahead of the
+channel, since ngspice keeps the first definition of a subcircuit. ``tests/test_noise.py`` holds
+that copy to the cell, and ``tests/test_cells.py`` fails on any source, switch or behavioural
+element in ``cells/``. The trim bench no longer leaves the meter's far side out of its node sets.
+
+Every bench of ``signoff/faixel.toml`` was run at tt with ``signoff sim`` (extracted core, the
+seeds of each row) before and after the change. The noise bench, which keeps the meter, gave the
+same figures to every printed digit. The 16 trim seeds gave the same codes, trip points and
+untrimmed trip points, so the mismatch draws did not change. Elsewhere the time steps changed a
+little: ready went from 621.4 to 620.9 us, small_held_error from 0.267 to 0.273 mV, test_charge
+from 0.9491 to 0.9492%, droop from 0.00057 to 0.00055% and test_offset from 0.00025 to
+0.00029 e-. The worst figure of every other row at tt stayed the same to the printed digits.

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -148,3 +149,21 @@ onoise_total.m.xdut.xshaper.xmsw.msky130_fd_pr__pfet_01v8_lvt = 5.291503e-04
     assert shares["bias"] == pytest.approx(72.0, abs=0.01)
     assert shares["stage1"] == pytest.approx(28.0, abs=0.01)
     assert shares["rest"] == pytest.approx(0.0, abs=0.01)
+
+
+def subckt(text, name):
+    """Cards of one subcircuit, comments and inline comments left out."""
+    match = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends\b", text)
+    assert match, f"no subcircuit {name}"
+    return [line.split("$", 1)[0].split() for line in match[0].splitlines()
+            if line.strip() and not line.startswith("*")]
+
+
+def test_the_metered_csa_of_the_deck_is_the_cell_with_its_meter():
+    cell = subckt((ROOT / "cells" / "csa.spice").read_text(), "csa")
+    deck = subckt((ROOT / "benches" / "noise.sp").read_text(), "csa")
+    meters = [card for card in deck if card[0].lower() == "vmf"]
+    assert meters == [["Vmf", "in", "incore", "0"]]
+    rest = [[("in" if word == "incore" else word) for word in card] for card in deck if card not in meters]
+    assert rest == cell
+    assert any("incore" in card for card in deck if card not in meters)

@@ -167,10 +167,9 @@ def test_nodesets_leave_out_the_switched_dac_legs_only():
     assert not trim.trim_dependent("xdut.xdisc.o2") and not trim.trim_dependent("xdut.itrim")
 
 
-def test_nodesets_leave_out_the_far_side_of_the_meter():
-    lines = trim.nodesets({"in": 1.16, "xdut.xcsa.incore": 1.15, "xdut.out": 1.36, "trim0": 0.0})
+def test_nodesets_leave_out_the_switched_dac_legs():
+    lines = trim.nodesets({"in": 1.16, "xdut.xtdac.d2": 1.8, "xdut.out": 1.36, "trim0": 0.0})
     assert lines == [".nodeset v(in)=1.16", ".nodeset v(xdut.out)=1.36"]
-    assert not trim.metered("in") and not trim.metered("xdut.xcsa.xamp.in")
 
 
 def test_failure_finds_an_error_after_a_prompt():

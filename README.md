@@ -36,7 +36,7 @@ photon.
 | Cell | File | Ports | Function |
 |---|---|---|---|
 | bias | cells/bias.spice | ib_csa ib_shaper ib_disc ib_tdac ib_stretcher ib_buffer por vdd vss | beta multiplier with start-up, 1 uA sunk from each block, power-on timer (por) without a latch |
-| csa | cells/csa.spice | in out pz tp por vdd vss ib | csa_amp and csa_core, with a 0 V meter of the feedback current |
+| csa | cells/csa.spice | in out pz tp por vdd vss ib | csa_amp and csa_core |
 | csa_amp | cells/csa_amp.spice | in out g gset vrep por vdd vss ib | lvt PMOS folded cascode, bias and gate filters, common-gate OTA, slow release of the gate after por |
 | csa_core | cells/csa_core.spice | in out pz g gset vrep tp vss | Cf 20 fF, Mf, Ms, 100 Mz (pfet_01v8, 1.05/15), 100 Cpz units, test capacitor Ct (one 1.07 x 1.07 um MIM, about 3 fF, bottom plate on tp); drawn by `layout/csa_core.tcl` |
 | shaper | cells/shaper.spice | pz sh vbl por vdd vss ib | CR stage, RC stage (gain 5.7), baseline holder with a fast mode that ends on its own later timer |
