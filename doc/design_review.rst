@@ -295,3 +295,10 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
      - The noise deck keeps its own metered copy of the cell.
      - ``tests/test_cells.py`` fails on ideal elements in ``cells/``.
      - met at tt, rows as before
+   * - 35
+     - The README set no limit on the supply ramp or dips, did not ask for rst after power-up,
+       and did not say when hold may be read.
+     - medium
+     - A README section on power-up and readout.
+     - none, documents only
+     - documented

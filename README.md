@@ -47,6 +47,34 @@ photon.
 | testinj | cells/testinj.spice | test_in test_en tp vddd vss | plate switches of Ct: tp on test_in while test_en is high, on vss while it is low, from one complementary enable pair |
 | channel | cells/channel.spice | in bus hit peak rst trim0 trim1 trim2 trim3 sel probe test_en test_in vth vbl vdd vddd vss | top level, no devices |
 
+## Power-up and readout
+
+The supply must rise from 0 V to its level within 100 us. The power-on timer (por) starts with
+the bias core and covers a ramp of that length, which the `startup` bench runs beside a 1 us
+ramp. On a slower ramp por ends while the supply is still low, the filtered mirror gates keep
+the levels they sampled, and the channel stays dead. With 5 pA, 1 ms ramps at tt, ss_cold and
+ff_hot and a 300 us ramp at ff_hot left sh on a rail or far from its baseline, and a 1616 e-
+photon milliseconds after the ramp gave neither a hit nor a flag.
+
+The timer has no latch, and a short loss of supply does not empty its capacitor, so por does not
+fire again. After a dip below 1.7 V or an interruption, the channel must be powered down and
+ramped again from 0 V. A 10 us interruption at tt, and a 20 us dip to about 1 V at tt and
+ff_hot, left the channel dead (a 1616 e- photon 1.1 ms later was neither held nor flagged). The
+off time that is long enough has not been measured.
+
+The ramp, dip and interruption figures above come from scratch runs of the channel that are not
+kept in the project, and whether they simulated the extracted or the schematic CSA core was not
+recorded. The 100 us ramp is the `startup` bench's, on the extracted core.
+
+The peak latch can power up set, and the stretcher then does not arm until rst, so rst must be
+pulsed once after power-up, before the first photon.
+
+`peak` rises on the stretcher's decision, before the store has been read back onto hold. Hold
+and the bus are valid from 2 us after the shaped peak, not at the rising edge of `peak`. At that
+edge the bus still reads the idle level, and half a microsecond later a full-scale value is
+still far below its final level. The benches read the held value from 2 us after the shaped
+peak (`droop`) and 8 us after the photon (`linearity`).
+
 ## Test mode
 
 A tester fires a test pulse by holding `test_in` at a DC level Vt and pulling `test_en` low. While
@@ -110,7 +138,7 @@ which CI prints.
 | enc_extracted (`signoff/csa.toml`, the same runs) | at most 30 | 22.9 and 25.6 | 23.6 and 26.1 | 22.7 and 25.3 | met |
 | pz_undershoot (% of peak, 8400 e-, 0, 5 and 20 pA) | at most 1 | 0.00, 0.18, 0.42 | 0, 0.13, 0.32 | 0.00, 0.16, 0.30 | met |
 | linearity (% of full scale, 840 to 8400 e-) | at most 1 | 0.03 | 0.05 | 0.20 | met |
-| droop (% of full scale over 20 us, 60 C) | at most 0.5 | 0.0005 | 0.0006 | 0.0006 | met |
+| droop (% of full scale over 20 us from 2 us after the shaped peak, 60 C) | at most 0.5 | 0.0005 | 0.0006 | 0.0006 | met |
 | threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 10.6 | 10.9 | 11.6 | met |
 | threshold_spread_untrimmed (e- rms, reported) | none | 70.7 | 81.3 | 64.6 | reported |
 | power (uW) | at most 300 | 272.5 | | | met |
