@@ -150,7 +150,7 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
      - Baseline holder with a standard-VT return mirror (baseline within 1 mV of VBL); vth set
        per corner from the nominal channel's baseline; search from the first quiet code.
      - own rows ``baseline`` and ``threshold_centre``; ``threshold_spread`` on every seed.
-     - baseline within 0.7 mV and spread 10.6 to 11.6 e- rms, met; untrimmed mean 160.5 to
+     - baseline within 0.7 mV and spread 10.6 to 11.7 e- rms, met; untrimmed mean 160.5 to
        198.9 e-, missed at ss_cold after new mismatch draws (``signoff/pending``)
    * - 16
      - Small pulses failed over mismatch: a flag without its value, a seed that never fired, a
@@ -245,7 +245,7 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
        and outside the core, Vt calibrated at two levels.
      - own rows ``test_offset`` (a test_en pulse at Vt = 0, extracted core) and ``test_charge``
        (charge against Ct·Vt, Ct measured at the corner), ``test_edges`` and ``probe``.
-     - test charge within 1.95%, offset under 0.004 e-, edges and probe met at every corner on
+     - test charge within 0.96%, offset under 0.004 e-, edges and probe met at every corner on
        the extracted core; the enable pair is a schematic with no drawn route, listed in
        ``signoff/pending`` (``testinj_layout``)
    * - 29
@@ -287,14 +287,14 @@ cells. Status is that of the whole run named in ``README.md``, with the extracte
        second hit that the CSA gives when it leaves its rail cannot arm it after the reset.
      - own row ``overload_recovery``: 84000 e-, a reset, then 1616 and 274 e-, each held within 2%
        and flagged, at every corner.
-     - met at every corner on the extracted core: both photons within 0.35% of the same photons
+     - met at every corner on the extracted core: both photons within 0.34% of the same photons
        held before the overload
    * - 34
      - A 0 V meter of Mf's current sat between csa_amp and csa_core in the product netlist.
      - low
      - The noise deck keeps its own metered copy of the cell.
      - ``tests/test_cells.py`` fails on ideal elements in ``cells/``.
-     - met at tt, rows as before
+     - met, every row keeps its status
    * - 35
      - The README set no limit on the supply ramp or dips, did not ask for rst after power-up,
        and did not say when hold may be read.

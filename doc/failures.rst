@@ -1041,3 +1041,9 @@ untrimmed trip points, so the mismatch draws did not change. Elsewhere the time 
 little: ready went from 621.4 to 620.9 us, small_held_error from 0.267 to 0.273 mV, test_charge
 from 0.9491 to 0.9492%, droop from 0.00057 to 0.00055% and test_offset from 0.00025 to
 0.00029 e-. The worst figure of every other row at tt stayed the same to the printed digits.
+
+The whole run of ``.ci/run`` on a clean clone that followed kept every row's status. Against the
+whole run before the change, test_charge at ss_cold read 0.35% in place of 1.95%, with the 150 e-
+pulse now its worst. The meter carried no voltage, so that figure moves by more than a percent
+with the solver's steps alone. The held shifts after the overload moved by at most 0.05 points,
+and the ends of the ready ranges by at most 2 us.

@@ -124,12 +124,12 @@ core in every bench. The plot is made by `make layout-plot`.
 ## Results
 
 The figures below come from a run of `.ci/run` (`make check`, both configurations whole) on a
-clean clone of the commit that widened the trim DAC's mid-scale pair, the last circuit change,
-at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C)
-and ff_hot (ff, 1.9 V, 60 C, low R and C), except where a row says otherwise. The CSA core is
-simulated from its extracted layout in every bench, and every other block from its schematic.
-No model exists yet. Rows that are not met are listed with their reasons in `signoff/pending`,
-which CI prints.
+clean clone of the commit that added the power-up section above. The last circuit change before
+it took the 0 V meter of the feedback current out of the csa cell. The run used the corners of
+the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and ff_hot (ff,
+1.9 V, 60 C, low R and C), except where a row says otherwise. The CSA core is simulated from its
+extracted layout in every bench, and every other block from its schematic. No model exists yet.
+Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -139,25 +139,21 @@ which CI prints.
 | pz_undershoot (% of peak, 8400 e-, 0, 5 and 20 pA) | at most 1 | 0.00, 0.18, 0.42 | 0, 0.13, 0.32 | 0.00, 0.16, 0.30 | met |
 | linearity (% of full scale, 840 to 8400 e-) | at most 1 | 0.03 | 0.05 | 0.20 | met |
 | droop (% of full scale over 20 us from 2 us after the shaped peak, 60 C) | at most 0.5 | 0.0005 | 0.0006 | 0.0006 | met |
-| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 10.6 | 10.9 | 11.6 | met |
+| threshold_spread (e- rms after trim, 16 seeds) | at most 20 | 10.6 | 10.9 | 11.7 | met |
 | threshold_spread_untrimmed (e- rms, reported) | none | 70.7 | 81.3 | 64.6 | reported |
 | power (uW) | at most 300 | 272.5 | | | met |
 | stability (smallest phase margin, deg) | at least 45 | 50.0 | 52.4 | 50.8 | met |
-| startup (us after the ramp, 1 us and 100 us ramps) | at most 20 | 3.8 and 0 | 5.3 and 0 | 2.8 and 0 | met |
-| pz_undershoot_spread (20 pA, 16 seeds at tt, reported) | none | 0.24 rms | | | reported |
+| startup (us after the ramp, 1 us and 100 us ramps) | at most 20 | 3.8 and 0 | 5.2 and 0 | 2.8 and 0 | met |
+| pz_undershoot_spread (20 pA, 16 seeds at tt, reported) | none | 0.23 rms | | | reported |
 | model_agreement, enc_model, line_width, sequencer and flow rows | | | | | not built |
 
 The project's own rows, from the design review, from the same run. In brackets: the held shift
 of the 1616 and 274 e- photons after the overload against the same photons before it. The
-plate's coupling to `in` that test_charge compares with was 3.25, 4.13 and 2.53 fF. The 2 ns case of
-photon_sequence_step had not finished in that run either, and keeps the figure of the whole run
-before the test mode.
-
-
+plate's coupling to `in` that test_charge compares with was 3.25, 4.13 and 2.53 fF.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ready (us after the ramp, 0 and 5 pA, both ramps) | at most 1000 | 582 to 621 | 677 to 706 | 422 to 474 | met |
+| ready (us after the ramp, 0 and 5 pA, both ramps) | at most 1000 | 581 to 621 | 675 to 704 | 423 to 475 | met |
 | startup_function (1616 e- after the ramp) | 1 | 1 | 1 | 1 | met |
 | baseline (V, 0, 5 and 20 pA) | 0.249 to 0.251 | 0.2506 | 0.2506 to 0.2507 | 0.2505 | met |
 | threshold_centre (mean untrimmed trip point, 16 seeds) | 110 to 190 e- | 175.8 | 198.9 | 160.5 | missed at ss_cold, pending |
@@ -171,11 +167,11 @@ before the test mode.
 | pz_residue_spread (% of peak, 20 pA, 16 seeds, reported) | none | 0.50 rms | | | reported |
 | pz_undershoot_worst (% of peak, 20 pA, 16 seeds, stretch row) | at most 1 | 0.82 | | | met |
 | pz_offset (% of peak, 2 mV offset at 20 pA, reported) | none | 0.42 | | | reported |
-| test_charge (largest error of 150, 1616 and 8400 e- test pulses against Ct·Vt, %) | at most 3 | 0.95 | 1.95 | 0.96 | met |
+| test_charge (largest error of 150, 1616 and 8400 e- test pulses against Ct·Vt, %) | at most 3 | 0.95 | 0.35 | 0.96 | met |
 | test_edges (no hit on a rising edge of test_en, one hit and flag on each falling edge) | 1 | 1 | 1 | 1 | met |
-| test_offset (charge of a test_en pulse at Vt = 0, e-) | at most 1.5 | 0.0002 | 0.0034 | 0.0003 | met |
+| test_offset (charge of a test_en pulse at Vt = 0, e-) | at most 1.5 | 0.0003 | 0.0034 | 0.0002 | met |
 | probe (bus reading of the shaped peak against the shaped peak, %) | at most 5 | 1.70 | 1.89 | 1.69 | met |
-| overload_recovery (1616 and 274 e- after 84000 e- and a reset, held within 2% of the same photons before it, and flagged) | 1 | 1 (-0.04, -0.12%) | 1 (-0.08, -0.12%) | 1 (+0.31, +0.35%) | met |
+| overload_recovery (1616 and 274 e- after 84000 e- and a reset, held within 2% of the same photons before it, and flagged) | 1 | 1 (-0.04, -0.17%) | 1 (-0.08, -0.11%) | 1 (+0.31, +0.34%) | met |
 
 The CSA runs at an open-loop gain of about 1260, 1480 and 370 at 1 kHz (tt, ss_cold, ff_hot,
 scratch AC decks of the schematic), so the charge that its input keeps no longer returns as a
@@ -185,7 +181,8 @@ at ss_cold and 165 to 172 mV at ff_hot (-20 C and 60 C), and the noise groups ou
 ones stay under 1.1% of the output noise power (`noise` bench of the same run). The one-device
 deck `benches/mf_noise.sp` gives Mf's .noise in saturation at about a tenth of 2qI, so the ENC
 above reads about 3% low at ff_hot. The plot shows one 1616 e- photon at every stage at tt, from
-`make show` at this revision (extracted CSA core with Ct, schematic elsewhere).
+`make show` on the commit before the meter left the csa cell (extracted CSA core with Ct,
+schematic elsewhere).
 
 ![1616 e- at every stage](doc/chain_tt.png)
 
