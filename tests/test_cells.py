@@ -1,7 +1,6 @@
 """Every cell holds devices alone: no ideal source, switch, controlled source or behavioural element."""
 
 import re
-import sys
 from pathlib import Path
 
 import pytest
@@ -15,7 +14,7 @@ IDEAL = set("VIEFGHBSWA")
 
 
 def elements(text):
-    """Element names of a SPICE file, one per card, with continuation lines joined to their card."""
+    """Element names of a SPICE file, one per card. Continuation lines belong to the card above and are skipped."""
     names = []
     subckt = False
     for number, line in enumerate(text.splitlines(), 1):
